@@ -9,11 +9,11 @@ integrator's virtual ground up the most.
 
 import os
 import pathlib
-import resource
 import re
 import shutil
-import subprocess
 import sys
+
+import spicerun
 
 PERIOD_NS = 500.0
 FRAME_CLOCKS = 128
@@ -26,8 +26,8 @@ SOURCE_OHMS = 20e3
 LSB12_PER_LSB16 = 16.0
 CODES_FILE = "codes.txt"
 VVP = "build/rtl/seq_cosim.vvp"
-CELLS = ["spice/dsm_stage1.spice", "spice/dsm_stage2.spice", "spice/sar_core.spice",
-         "spice/rakezoom.spice"]
+# levels above the listed leaf cells; one that signoff lists itself (a drawn block) comes in its netlist
+LEVELS = ["dsm_stage1", "dsm_stage2", "sar_core", "rakezoom"]
 BRIDGE = "benches/cosim/seq_cosim.spice"
 EDGE_FRAMES = [(32.25, 0.45)]
 # ngspice settings, in the order tried: (method, print and largest step in ns,
@@ -110,13 +110,15 @@ def deck(header, netlist, root, frames, vvp, attempt=ATTEMPTS[0]):
     method, step_ns, reltol = attempt
     stop_ns = frame_start_ns(len(frames)) + CODE_CLOCKS * PERIOD_NS
     bits = lambda name, count: " ".join(f"{name}{i}" for i in range(count))
-    includes = "\n".join(f".include {root / cell}" for cell in CELLS)
+    listed = pathlib.Path(netlist).read_text().lower()
+    includes = "\n".join(f".include {root / 'spice' / (level + '.spice')}" for level in LEVELS
+                         if f".subckt {level} " not in listed)
     return f"""convert: whole converter with the sequencer in d_cosim
 .include {header}
 .include {netlist}
 {includes}
 .include {root / BRIDGE}
-.option method={method} reltol={reltol:g} rshunt=1e12
+.option method={method} reltol={reltol:g} rshunt=1e12 klu
 
 * supplies, reference and bias from the testbench
 vdda vdda 0 pwl(0 0 {SUPPLY_RAMP_NS}n {{vdd}})
@@ -143,6 +145,8 @@ xseq clk rst_n cmp v track half sen {bits('up', 8)} {bits('dn', 8)}
 + {bits('lvlp', 8)} {bits('lvln', 8)} frst smp len vset vdda 0 seq_cosim vvp="{vvp}"
 
 .control
+* the d_cosim bridge cuts trtol to 1; 2 gives the same decisions for 0.8 of the CPU
+set xtrtol=2
 save i(vdda) i(vrefs)
 tran {step_ns:g}n {stop_ns:.0f}n
 meas tran idda avg i(vdda) from={FRAME_START_NS:.0f}n to={frame_start_ns(1):.0f}n
@@ -162,23 +166,10 @@ def run(frames):
         raise ConvertError(f"{vvp}: not built (make rtl)")
     shutil.copy(root / "benches" / "spiceinit", work / ".spiceinit")
     codes = work / CODES_FILE
-    for attempt, settings in enumerate(ATTEMPTS, 1):
-        name = "convert" if attempt == 1 else f"convert_{attempt}"
-        if codes.exists():
-            codes.unlink()
-        text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, frames, vvp,
-                    settings)
-        (work / f"{name}.sp").write_text(text)
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (work / f"{name}.log").write_text(log)
-        small = re.search(r"timestep too small", log, re.IGNORECASE)
-        if result.returncode == 0 and not small and not re.search(r"^Error", log, re.MULTILINE):
-            break
-        if not small or attempt == len(ATTEMPTS):
-            raise ConvertError(f"ngspice failed (exit {result.returncode}), see {work / (name + '.log')}")
-        print("attempt %d stopped with a timestep too small; next: %s, step %g ns, reltol %g"
-              % ((attempt,) + ATTEMPTS[attempt]))
+    if codes.exists():
+        codes.unlink()
+    log = spicerun.run(work, "convert", lambda settings: deck(
+        os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, frames, vvp, settings), ATTEMPTS)
     rows = read_codes(codes, len(frames))
     errors = [error_lsb12(row["code"], vin_mv, vref) for row, (vin_mv, _) in zip(rows, frames)]
     for index, (row, (vin_mv, common)) in enumerate(zip(rows, frames)):
@@ -187,9 +178,7 @@ def run(frames):
     print(f"error_lsb12 = {worst(errors):.3f}")
     print(f"power_uw = {abs(measure(log, 'idda')) * vdd * 1e6:.2f}")
     print(f"vref_power_uw = {abs(measure(log, 'iref')) * vref * 1e6:.2f}")
-    # CPU time of the ngspice runs of this bench, for the project's CPU budget
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    spicerun.print_cpu()
 
 
 def main(argv):
@@ -201,7 +190,7 @@ def main(argv):
             run([(float(os.environ["SIGNOFF_VIN_MV"]), 0.5)])
         else:
             run(EDGE_FRAMES)
-    except (ConvertError, KeyError, ValueError) as problem:
+    except (ConvertError, spicerun.SpiceError, KeyError, ValueError, OSError) as problem:
         print(f"convert: {problem}", file=sys.stderr)
         return 1
     return 0

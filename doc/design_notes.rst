@@ -30,8 +30,16 @@ crossed. A stage-1 charge check (50 mV input, k = 0, v held low) then gave
 **Capacitor ratio.** The kit's cap_cmim adds 40 aF for each micrometre of
 perimeter, so a 5.77 um unit is 50.9 fF and Ci1 (32.66 um square) is 1605 fF,
 and C11/Ci1 is 0.507, not 0.5. The loop's CoI weight does not depend on the
-integrator gain, and C11, C12 and C22 are built from the same unit, so the
-coarse and fine weights keep their ratio.
+integrator gains, only on the feedback ratios C12/C11 and C22/C21. C11 and C12
+are built from the same 5.77 um unit, so their ratio holds.
+
+**C22 against C21.** C21 was one 8.16 um square (101.2 fF at tt) and each half
+of C22 one 2.04 um square (6.57 fF), so C22/C21 came out 3.9% above the 1/16 of
+the areas. The CoI weight of those ratios is 6098.6 counts a full scale against
+the 6103.93 in the sequencer, an error of 0.45 LSB13 at every coarse
+transition. C21 is now sixteen 2.04 um units a side (105.1 fF), so both
+ratios are whole numbers of one unit and hold at every capacitor corner. The
+capacitances are from an ngspice AC check of the kit's cap_cmim at tt.
 
 Simulation time
 ---------------

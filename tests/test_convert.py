@@ -86,14 +86,34 @@ def test_input_pwl_steps_after_the_first_frame():
     assert negative[-1] == pytest.approx(0.475)
 
 
-def test_every_attempt_keeps_reltol_1e3_or_tighter():
+def test_every_attempt_keeps_reltol_1e3_or_tighter(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt ota1 a b\n.ends ota1\n")
     for method, step_ns, reltol in convert.ATTEMPTS:
-        text = convert.deck("header.spice", "cells.spice", pathlib.Path("/r"), convert.EDGE_FRAMES,
+        text = convert.deck("header.spice", str(cells), pathlib.Path("/r"), convert.EDGE_FRAMES,
                             "seq.vvp", (method, step_ns, reltol))
-        assert f".option method={method} reltol={reltol:g} rshunt=1e12" in text
+        assert f".option method={method} reltol={reltol:g} rshunt=1e12 klu" in text
+        assert "set xtrtol=2" in text
         assert method in ("trap", "gear") and reltol <= 1e-3
         assert f"\ntran {step_ns:g}n " in text
 
 
 def test_first_attempt_is_the_plain_deck():
     assert convert.ATTEMPTS[0] == ("trap", 25.0, 1e-3)
+
+
+def test_levels_listed_by_signoff_are_not_included_again(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt ota1 a b\n.ends ota1\n")
+    text = convert.deck("header.spice", str(cells), pathlib.Path("/r"), convert.EDGE_FRAMES, "seq.vvp")
+    assert ".include /r/spice/sar_core.spice" in text
+    cells.write_text(".SUBCKT sar_core inp inn\n.ends sar_core\n")
+    text = convert.deck("header.spice", str(cells), pathlib.Path("/r"), convert.EDGE_FRAMES, "seq.vvp")
+    assert ".include /r/spice/sar_core.spice" not in text
+    assert ".include /r/spice/rakezoom.spice" in text
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(OSError):
+        convert.deck("header.spice", str(tmp_path / "none.spice"), pathlib.Path("/r"), convert.EDGE_FRAMES,
+                     "seq.vvp")
