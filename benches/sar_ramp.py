@@ -3,10 +3,11 @@
 
 import os
 import pathlib
-import resource
 import shutil
-import subprocess
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import spicerun  # noqa: E402
 
 STEP_MV = 62.5
 CONVERSIONS = 32
@@ -15,17 +16,14 @@ PERIOD_NS = 500.0
 RESET_NS = 300.0
 COMMON_MODE = 0.5
 # ngspice settings, in the order tried: (method, largest step in ns, reltol).
-# A run that stops with a timestep too small (a Newton failure within the first
-# 0.4 ns of a clock edge, met in some mismatch samples and most often at
-# ff_cold) is run again on a finer grid, then at a tighter reltol. Every attempt
-# keeps gear at reltol 1e-3 or tighter, where the decisions were found right.
-ATTEMPTS = [("gear", 50.0, 1e-3), ("gear", 25.0, 1e-3), ("gear", 50.0, 8e-4)]
+# A run that stops with a timestep too small goes on to the next. Every attempt
+# keeps reltol at 1e-3, where the decisions were found right.
+ATTEMPTS = [("gear", 50.0, 1e-3), ("trap", 50.0, 1e-3), ("gear", 25.0, 1e-3)]
 VDIFF_MV = [-500.0 + 1000.0 * i / (CONVERSIONS - 1) for i in range(CONVERSIONS)]
 CODES_FILE = "sar_ramp_k.txt"
-FAILURES = ("timestep too small", "simulation interrupted", "error on line", "fatal")
 VVP = "build/rtl/sar_ramp_top.vvp"
 BRIDGE = "benches/cosim/sar_ramp_top.spice"
-CORE = "spice/sar_core.spice"
+LEVELS = {"sar_core": "spice/sar_core.spice", "refgen": "spice/refgen.spice"}
 
 
 class RampError(Exception):
@@ -75,27 +73,24 @@ def input_pwl(sign):
 
 def deck(header, netlist, root, attempt=ATTEMPTS[0]):
     method, max_step_ns, reltol = attempt
-    # sar_core is a level above the listed leaf cells, so it is included here unless listed
-    core = "" if ".subckt sar_core " in pathlib.Path(netlist).read_text().lower() else \
-        f".include {root / CORE}\n"
+    # sar_core sits above the bench's cells and refgen is not one of them, so both come from
+    # their schematics unless the netlist brings them
+    cells = pathlib.Path(netlist).read_text().lower()
+    includes = "".join(f".include {root / path}\n" for name, path in LEVELS.items()
+                       if f".subckt {name} " not in cells)
     stop_ns = RESET_NS + PERIOD_NS * (CLOCKS * CONVERSIONS + 1)
     half_period = PERIOD_NS / 2
     return f"""sar_ramp: coarse residue over a ramp
 .include {header}
 .include {netlist}
-{core}.include {root / BRIDGE}
+{includes}.include {root / BRIDGE}
 .option method={method} reltol={reltol:g} rshunt=1e12
 
-* supplies and references
+* supply, and vref through its pin and route into the reference string
 vdda vdda 0 {{vdd}}
-* vref through its pin and route, with on-chip decoupling
 vrefs vref_src 0 {{vref}}
 rref vref_src vref 100
-xcref vref 0 cap_cmim w=36u l=36u
-* vcm as the resistor string gives it, 10 kOhm with its mim decoupling
-vcms vcm_src 0 0.5
-rcm vcm_src vcm 10k
-xcdecouple vcm 0 cap_cmim w=45u l=45u
+xref vref vcm vcmi vocm 0 refgen
 
 * input through the divider's 20 kOhm on each pin
 vinp inp_src 0 pwl({input_pwl(+1)})
@@ -129,35 +124,23 @@ def main():
         raise RampError(f"{vvp}: not built (make {VVP})")
     shutil.copy(root / "benches" / "spiceinit", folder / ".spiceinit")
     codes_file = folder / CODES_FILE
+    if codes_file.exists():
+        codes_file.unlink()
 
-    for attempt, settings in enumerate(ATTEMPTS, 1):
-        name = "sar_ramp" if attempt == 1 else f"sar_ramp_{attempt}"
-        (folder / f"{name}.sp").write_text(
-            deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, settings))
-        if codes_file.exists():
-            codes_file.unlink()
-        result = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=folder)
-        log = (folder / f"{name}.log").read_text(errors="replace").lower()
-        if result.returncode == 0 and not any(text in log for text in FAILURES):
-            break
-        if "timestep too small" not in log or attempt == len(ATTEMPTS):
-            raise RampError(f"ngspice failed (exit {result.returncode}), see {folder / (name + '.log')}")
-        print("sar_ramp: attempt %d stopped with a timestep too small; next: %s, step %g ns, reltol %g"
-              % ((attempt,) + ATTEMPTS[attempt]), file=sys.stderr)
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    spicerun.run(folder, "sar_ramp", lambda settings: deck(header, netlist, root, settings), ATTEMPTS)
 
     codes = read_codes(codes_file, CONVERSIONS)
     with open(folder / "sar_ramp_residue.txt", "w") as handle:
         for vdiff, k in zip(VDIFF_MV, codes):
             handle.write(f"{vdiff:9.3f} {k:3d} {vdiff - k * STEP_MV:8.3f}\n")
     print(f"residue_max_mv = {residue_max_mv(VDIFF_MV, codes):.3f}")
-    # CPU time of the ngspice runs of this bench, for the project's CPU budget
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    spicerun.print_cpu()
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (RampError, KeyError, OSError) as error:
+    except (RampError, spicerun.SpiceError, KeyError, OSError) as error:
         print(f"sar_ramp: {error}", file=sys.stderr)
         sys.exit(1)

@@ -125,6 +125,37 @@ all three. In the same run convert_edge at ss_hot
 stopped alike at 35.5 us, in clock 65 of the modulator; trap at a 20 ns step
 ran through that point, trap at reltol 8e-4 stopped earlier, at 17.3 us.
 
+**What the ff_cold stops are.** The ff_cold sample 8 deck stops at 5.7998 us,
+on the third time step after the corner of the clock pulse at 5799.5 ns (steps
+of 0.1 ns and 0.2 ns, then every step from 0.4 ns down to 6.25e-20 s fails).
+With ``set ngdebug`` ngspice reports that the Newton solution at vref is NaN
+in each of those attempts. vref is only the first node after the two nodes
+that sources fix, which is why the stops name vref or record no cause. The
+NaN comes at every step size, with KLU as with the Sparse solver and with
+pivrel 0.1, so it is not a badly conditioned matrix. Pausing the run at
+5799.75 ns and resuming it with nothing altered ran it through with the same
+node voltages, so the NaN depends on the integrator's history since the clock
+corner and not on the state of the circuit. At the stop the comparator has
+decided (cmp at 46 nV) and no node is marginal. The only nodes outside the
+supplies are the floating middle node ``sa`` of the SR latch (55 mV above
+vdda) and the clock gate's ``ckc`` and ``nc``, which the clock edge lifts 1 to
+2 mV above vdda. A plain 2 pF capacitor on vref, the same behind an explicit
+55 mOhm, and rshunt 1e9 each ran this deck through, but each changes the time
+grid from the start, so none of them shows a cause. The testbench with refgen
+at trap ran sample 8 past 5.8 us and stopped, again on a NaN, at 218.8 us,
+and then ran through under gear at a 50 ns step. No fault of the circuit was
+found, and the cause inside ngspice (a device stamp or an integration state
+that is NaN) is not yet located. Because a second integrator moves the stops
+further than a finer grid does, the ramp now tries gear at a 50 ns step, trap
+at a 50 ns step and gear at a 25 ns step, each at reltol 1e-3. Trap gave the
+same 32 codes as gear at tt sample 1.
+
+**Reference string in the ramp testbench.** The testbench fed vcm through
+10 kOhm and vref straight from its pin, both stiffer than refgen, whose vcm
+tap has 25 kOhm behind it. The testbench now instantiates refgen, with vref
+from the pin through 100 Ohm into the string and its decoupling, so the
+array's bottom charge at the start of each search is taken from the real tap.
+
 Sequencer
 ---------
 

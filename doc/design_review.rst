@@ -105,6 +105,22 @@ Findings
      - minor
      - Corrected.
      - codes_dc, codes_edge
+   * - R14
+     - The ramp testbench fed vcm from 10 kOhm and a 3 pF mim and decoupled
+       vref itself, stiffer than refgen's 25 kOhm tap, so the coarse residue
+       was judged on a reference that the chip does not have.
+     - minor
+     - The testbench instantiates refgen, with vref through 100 Ohm of pin
+       and route.
+     - sar_ramp at every corner
+   * - R15
+     - sar_ramp and convert each reran ngspice after a small-timestep stop
+       with different failure checks; sar_ramp passed a log with an ``Error``
+       line, and convert one that ended with ``simulation interrupted``.
+     - minor
+     - One retry function in ``benches/spicerun.py`` for both benches.
+     - tests/test_spicerun.py (pass, retry then pass, failures not retried,
+       every attempt stopping)
    * - S1
      - With 0.45 V input common mode and k = 1 the C11 levels pull the first
        integrator's virtual ground from 0.30 V to about 0.37 V at ss_cold,

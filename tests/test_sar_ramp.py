@@ -94,3 +94,20 @@ def test_every_attempt_keeps_reltol_1e3_or_tighter():
 
 def test_first_attempt_is_the_plain_deck():
     assert sar_ramp.ATTEMPTS[0] == ("gear", 50.0, 1e-3)
+    assert len(set(sar_ramp.ATTEMPTS)) == len(sar_ramp.ATTEMPTS)
+
+
+def test_deck_takes_references_from_refgen(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sar_dac a b\n.ends sar_dac\n")
+    text = sar_ramp.deck("header.spice", netlist, pathlib.Path("/r"))
+    assert ".include /r/spice/refgen.spice" in text and ".include /r/spice/sar_core.spice" in text
+    assert "xref vref vcm vcmi vocm 0 refgen" in text
+    assert "rcm " not in text and "vcms " not in text
+
+
+def test_listed_refgen_is_not_included_twice(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt refgen vref vcm vcmi vocm vssa\n.ends refgen\n")
+    text = sar_ramp.deck("header.spice", netlist, pathlib.Path("/r"))
+    assert "refgen.spice" not in text and ".include /r/spice/sar_core.spice" in text
