@@ -148,7 +148,8 @@ found, and the cause inside ngspice (a device stamp or an integration state
 that is NaN) is not yet located. Because a second integrator moves the stops
 further than a finer grid does, the ramp now tries gear at a 50 ns step, trap
 at a 50 ns step and gear at a 25 ns step, each at reltol 1e-3. Trap gave the
-same 32 codes as gear at tt sample 1.
+same 32 codes as gear at tt sample 1. With these settings ff_cold sample 2
+stopped under gear at 18.80 us and ran through under trap (34.3 mV).
 
 **Reference string in the ramp testbench.** The testbench fed vcm through
 10 kOhm and vref straight from its pin, both stiffer than refgen, whose vcm
