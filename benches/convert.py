@@ -118,7 +118,7 @@ def deck(header, netlist, root, frames, vvp, attempt=ATTEMPTS[0]):
 .include {netlist}
 {includes}
 .include {root / BRIDGE}
-.option method={method} reltol={reltol:g} rshunt=1e12 klu
+.option method={method} reltol={reltol:g} rshunt=1e12
 
 * supplies, reference and bias from the testbench
 vdda vdda 0 pwl(0 0 {SUPPLY_RAMP_NS}n {{vdd}})
@@ -145,8 +145,6 @@ xseq clk rst_n cmp v track half sen {bits('up', 8)} {bits('dn', 8)}
 + {bits('lvlp', 8)} {bits('lvln', 8)} frst smp len vset vdda 0 seq_cosim vvp="{vvp}"
 
 .control
-* the d_cosim bridge cuts trtol to 1; 2 gives the same decisions for 0.8 of the CPU
-set xtrtol=2
 save i(vdda) i(vrefs)
 tran {step_ns:g}n {stop_ns:.0f}n
 meas tran idda avg i(vdda) from={FRAME_START_NS:.0f}n to={frame_start_ns(1):.0f}n

@@ -159,6 +159,18 @@ at a 50 ns step and gear at a 25 ns step, each at reltol 1e-3. Trap gave the
 same 32 codes as gear at tt sample 1. With these settings ff_cold sample 2
 stopped under gear at 18.80 us and ran through under trap (34.3 mV).
 
+**Probing the ff_cold stop.** The same 6 us piece of the ff_cold sample 8
+deck, run from 0 with every change below, stopped at exactly 5.7998 us with a
+1 GOhm resistor from the SR latch's middle node ``sa`` to vdda, from ``sb`` to
+vdda, and from the clock gate's middle node ``nc`` to vdda, and with rshunt
+1e13. With rshunt 1e13 the time grid already differs from the 14th time point
+on, so the stop is tied to the state at that clock edge and not to the grid.
+The piece ran through to 6 us with rshunt 1e11 and with no rshunt. The step
+that fails would carry the clock across the adc_bridge threshold (about
+5800.0 ns), and the events that follow (10 ps bridge delay, 100 ps d_cosim
+delay) sit at the same times whatever the grid. The cause inside ngspice is still
+not located, so the benches keep their attempt lists.
+
 **Reference string in the ramp testbench.** The testbench fed vcm through
 10 kOhm and vref straight from its pin, both stiffer than refgen, whose vcm
 tap has 25 kOhm behind it. The testbench now instantiates refgen, with vref
@@ -213,3 +225,35 @@ of 1e-12 or 1e-13 (fast, but the SAR read k = -8 at -387.1 mV and runs stopped
 with a timestep too small). trtol, itl4 and device bypass made no difference.
 The miss stands in ``signoff/pending`` as ``deck_time``; the benches convert
 one frame each.
+
+**Where the frame's time goes.** On power-up and 40 clocks of the convert deck
+at tt and 21.3 mV (ngspice 45, one thread, trap at reltol 1e-3) there were
+20501 time points, 5833 of them rejected, and 4.2 Newton iterations a point,
+with 88% of the CPU in loading the matrix. Every clock took 300 to 334 time
+points, in the search as in the modulator. In a modulator clock the steps
+fall to 20 to 30 ps at each edge: the clock, p2e (3.2 ns after the rising
+edge), p2 (8.3 ns), p1e (13.5 ns), p1 (15.8 ns) and v (16.3 ns), and the same
+on the falling edge, and grow by doubling between them. Of the 334 points of
+clock 17, 230 fall within 25 ns of an edge. The count does not shrink with
+slower edges, because the truncation error scales with the edge time, so the
+cost follows the number of distinct edges a clock and the transistor count.
+
+**KLU and xtrtol.** On that piece ``.options klu`` alone took 0.95 of the
+CPU and with ``set xtrtol=2`` 0.80, with the same loop decisions and both
+integrator outputs within 41 uV at every clock. On whole frames with both
+(convert_edge at every corner, the circuit of commit 250c240), the first
+attempt stopped with a timestep too small at tt (24.02 us), ss_hot (11.76 us)
+and ff_cold (52.26 us), where one frame of seven stopped in the CI run at
+commit dcaea18. A stop costs the time run so far and a whole second frame, so
+neither option was kept. On the ramp (tt sample 1) gear with both options
+and trap with both options gave the same 32 codes as the bench, with 33179
+and 28911 accepted points against 32582 for trap alone.
+
+**SAR decisions under a loose step control.** xtrtol=7 had flipped a SAR
+decision 33 mV from its threshold on an earlier revision. On power-up and 12
+clocks at tt and 21.3 mV, xtrtol=7 took 237 s against 442 s, and both SAR
+decisions (vx - vr of +9.05 mV and -46.9 mV when the comparator is clocked)
+came out the same, with vx - vr within 0.15 mV of the run at trtol 1. The
+flip was not met again, so no circuit fault was found there. Each change of
+v in clocks 16 to 23 at tt falls 16.4 ns after the rising clock edge, where p1 gated by len
+clocks the loop comparator, so the loop comparator is clocked when v moves.

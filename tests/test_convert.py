@@ -92,8 +92,7 @@ def test_every_attempt_keeps_reltol_1e3_or_tighter(tmp_path):
     for method, step_ns, reltol in convert.ATTEMPTS:
         text = convert.deck("header.spice", str(cells), pathlib.Path("/r"), convert.EDGE_FRAMES,
                             "seq.vvp", (method, step_ns, reltol))
-        assert f".option method={method} reltol={reltol:g} rshunt=1e12 klu" in text
-        assert "set xtrtol=2" in text
+        assert f".option method={method} reltol={reltol:g} rshunt=1e12" in text
         assert method in ("trap", "gear") and reltol <= 1e-3
         assert f"\ntran {step_ns:g}n " in text
 
