@@ -5,27 +5,27 @@
 * bias from the 5 uA pin current, taken down to a quarter by the narrower mirrors
 xpdiode ibias ibias vdda vdda sg13_lv_pmos w=8u l=2u ng=1 m=2
 xpbn vbnp ibias vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=1
-xpbncas vbnr vbpc vbnp vdda sg13_lv_pmos w=1u l=1u ng=1 m=1
+xpbncas vbnr vbpc vbnp vdda sg13_lv_pmos w=1u l=1u ng=1 m=3
 xpbc vbnc ibias vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=1
 
 * sink replica, fed and stacked like one fold branch, so vbnr is the nominal sink gate voltage
-xnbcas vbnr vbnc vbnx vssa sg13_lv_nmos w=2u l=1u ng=1 m=1
+xnbcas vbnr vbnc vbnx vssa sg13_lv_nmos w=2u l=1u ng=1 m=2
 xnbscas vbnx vbsc vbny vssa sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-xnbsink vbny vbnr vssa vssa sg13_lv_nmos w=2u l=4u ng=1 m=1
+xnbsink vbny vbnr vssa vssa sg13_lv_nmos w=2u l=2u ng=1 m=2
 
 * nmos cascode gate, a long diode under a cascode-like diode puts the fold node one sink gate voltage up
-xnbcg vbnc vbnc vbnd vssa sg13_lv_nmos w=1u l=1u ng=1 m=1
-xnbcd vbnd vbnd vssa vssa sg13_lv_nmos w=0.75u l=4u ng=1 m=1
+xnbcg vbnc vbnc vbnd vssa sg13_lv_nmos w=2u l=1u ng=1 m=2
+xnbcd vbnd vbnd vssa vssa sg13_lv_nmos w=0.875u l=4u ng=1 m=1
 
 * sink cascode gate, a cascode-like diode over a triode device that sets the sink drain voltage
 xpbsc vbsc ibias vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=1
 xnbsg vbsc vbsc vbsx vssa sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-xnbsb vbsx vbsc vssa vssa sg13_lv_nmos w=0.375u l=4u ng=1 m=1
+xnbsb vbsx vbsc vssa vssa sg13_lv_nmos w=0.575u l=4u ng=1 m=1
 
 * a cascode-like diode under a narrow triode device; the triode drop becomes the top sources' drain voltage
-xnbpc vbpc vbnr vssa vssa sg13_lv_nmos w=2u l=4u ng=1 m=1
-xpbpcd vbpc vbpc vbpt vdda sg13_lv_pmos w=1u l=1u ng=1 m=1
-xpbpct vbpt vbpc vdda vdda sg13_lv_pmos w=0.25u l=1.6u ng=1 m=1
+xnbpc vbpc vbnr vssa vssa sg13_lv_nmos w=2u l=2u ng=1 m=2
+xpbpcd vbpc vbpc vbpt vdda sg13_lv_pmos w=1u l=1u ng=1 m=3
+xpbpct vbpt vbpc vdda vdda sg13_lv_pmos w=0.5u l=1.6u ng=1 m=1
 
 * tail and input pair
 xptail tail ibias vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=6
@@ -34,16 +34,16 @@ xinn foldp inn tail vdda sg13_lv_pmos w=10u l=1u ng=2 m=1
 
 * fold sinks, gates driven by the cmfb; long channels keep their share of the offset small, and
 * the cascodes on them make up for the low output resistance of long devices in this process
-xsinkp sinkp cmc vssa vssa sg13_lv_nmos w=2u l=4u ng=1 m=5
-xsinkn sinkn cmc vssa vssa sg13_lv_nmos w=2u l=4u ng=1 m=5
+xsinkp sinkp cmc vssa vssa sg13_lv_nmos w=2u l=2u ng=1 m=10
+xsinkn sinkn cmc vssa vssa sg13_lv_nmos w=2u l=2u ng=1 m=10
 xscasp foldp vbsc sinkp vssa sg13_lv_nmos w=2u l=0.5u ng=1 m=5
 xscasn foldn vbsc sinkn vssa sg13_lv_nmos w=2u l=0.5u ng=1 m=5
 
 * output branches
-xncasp outp vbnc foldp vssa sg13_lv_nmos w=2u l=1u ng=1 m=2
-xncasn outn vbnc foldn vssa sg13_lv_nmos w=2u l=1u ng=1 m=2
-xpcasp outp vbpc topp vdda sg13_lv_pmos w=1u l=1u ng=1 m=2
-xpcasn outn vbpc topn vdda sg13_lv_pmos w=1u l=1u ng=1 m=2
+xncasp outp vbnc foldp vssa sg13_lv_nmos w=2u l=1u ng=1 m=4
+xncasn outn vbnc foldn vssa sg13_lv_nmos w=2u l=1u ng=1 m=4
+xpcasp outp vbpc topp vdda sg13_lv_pmos w=1u l=1u ng=1 m=6
+xpcasn outn vbpc topn vdda sg13_lv_pmos w=1u l=1u ng=1 m=6
 xptopp topp ibias vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=2
 xptopn topn ibias vdda vdda sg13_lv_pmos w=2u l=2u ng=1 m=2
 
@@ -82,8 +82,8 @@ cwvbsx vbsx vssa 1f
 
 * transmission gate, held node first; the dummy takes the held side's half of the channel charge
 .subckt ota2_switch held other on onb vdda vssa
-xn held on other vssa sg13_lv_nmos w=0.125u l=0.13u ng=1 m=1
-xp held onb other vdda sg13_lv_pmos w=0.25u l=0.13u ng=1 m=1
-xnd held onb held vssa sg13_lv_nmos w=0.0625u l=0.13u ng=1 m=1
-xpd held on held vdda sg13_lv_pmos w=0.125u l=0.13u ng=1 m=1
+xn held on other vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xp held onb other vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xnd held onb held vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xpd held on held vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 .ends ota2_switch
