@@ -16,11 +16,12 @@ vssa vssa 0 0
 vvocm vocm 0 {vocm}
 vvcmi vcmi 0 {vcmi}
 
-* phases, 2 MHz, p1 high at dc
-vp1 p1 0 pulse({vdd} 0 246.7n 0.3n 0.3n 250.6n 500n)
-vp1b p1b 0 pulse(0 {vdd} 246.7n 0.3n 0.3n 250.6n 500n)
-vp2 p2 0 pulse(0 {vdd} 250.3n 0.3n 0.3n 243.7n 500n)
-vp2b p2b 0 pulse({vdd} 0 250.3n 0.3n 0.3n 243.7n 500n)
+* phases, 2 MHz, p1 high at dc; 0.3 ns edges stopped the ff_cold run with a
+* timestep too small on a p1 edge
+vp1 p1 0 pulse({vdd} 0 246.7n 0.5n 0.5n 250.4n 500n)
+vp1b p1b 0 pulse(0 {vdd} 246.7n 0.5n 0.5n 250.4n 500n)
+vp2 p2 0 pulse(0 {vdd} 250.3n 0.5n 0.5n 243.5n 500n)
+vp2b p2b 0 pulse({vdd} 0 250.3n 0.5n 0.5n 243.5n 500n)
 
 * bias
 iref vdda ref 5u

@@ -55,15 +55,30 @@ xccn outn cmc cap_cmim w=8.2u l=8.2u
 xcsp csp_out csp_ctl cap_cmim w=5.8u l=5.8u
 xcsn csn_out csn_ctl cap_cmim w=5.8u l=5.8u
 
-* refresh switches, short-channel gates with half-size dummies on the held side
-xswp1 csp_out vocm p1 p1b vdda vssa ota1_switch
-xswp2 csp_ctl vbnr p1 p1b vdda vssa ota1_switch
-xswp3 csp_out outp p2 p2b vdda vssa ota1_switch
-xswp4 cmc csp_ctl p2 p2b vdda vssa ota1_switch
-xswn1 csn_out vocm p1 p1b vdda vssa ota1_switch
-xswn2 csn_ctl vbnr p1 p1b vdda vssa ota1_switch
-xswn3 csn_out outn p2 p2b vdda vssa ota1_switch
-xswn4 cmc csn_ctl p2 p2b vdda vssa ota1_switch
+* refresh switches; each opens on its cmfb side first and on its output side
+* after two slow inverter delays, so the output-side charge finds csp_ctl and
+* csn_ctl already floating. The phases' own complements switch before p1 and
+* p2 and are not used here.
+xd1n p1late1 p1 vssa vssa sg13_lv_nmos w=0.3u l=0.4u ng=1 m=1
+xd1p p1late1 p1 vdda vdda sg13_lv_pmos w=0.6u l=0.4u ng=1 m=1
+xd2n p1late2 p1late1 vssa vssa sg13_lv_nmos w=0.3u l=0.4u ng=1 m=1
+xd2p p1late2 p1late1 vdda vdda sg13_lv_pmos w=0.6u l=0.4u ng=1 m=1
+xd3n p1late3 p1late2 vssa vssa sg13_lv_nmos w=0.3u l=0.4u ng=1 m=1
+xd3p p1late3 p1late2 vdda vdda sg13_lv_pmos w=0.6u l=0.4u ng=1 m=1
+xe1n p2late1 p2 vssa vssa sg13_lv_nmos w=0.3u l=0.4u ng=1 m=1
+xe1p p2late1 p2 vdda vdda sg13_lv_pmos w=0.6u l=0.4u ng=1 m=1
+xe2n p2late2 p2late1 vssa vssa sg13_lv_nmos w=0.3u l=0.4u ng=1 m=1
+xe2p p2late2 p2late1 vdda vdda sg13_lv_pmos w=0.6u l=0.4u ng=1 m=1
+xe3n p2late3 p2late2 vssa vssa sg13_lv_nmos w=0.3u l=0.4u ng=1 m=1
+xe3p p2late3 p2late2 vdda vdda sg13_lv_pmos w=0.6u l=0.4u ng=1 m=1
+xswp1 csp_out vocm p1late2 p1late3 vdda vssa ota1_gate
+xswp2 csp_ctl vbnr p1 p1late1 vssa ota1_switch
+xswp3 csp_out outp p2late2 p2late3 vdda vssa ota1_gate
+xswp4 cmc csp_ctl p2 p2late1 vssa ota1_switch
+xswn1 csn_out vocm p1late2 p1late3 vdda vssa ota1_gate
+xswn2 csn_ctl vbnr p1 p1late1 vssa ota1_switch
+xswn3 csn_out outn p2late2 p2late3 vdda vssa ota1_gate
+xswn4 cmc csn_ctl p2 p2late1 vssa ota1_switch
 
 * wire loads
 cwoutp outp vssa 5f
@@ -80,10 +95,14 @@ cwvbsx vbsx vssa 1f
 
 .ends ota1
 
-* transmission gate, held node first; the dummy takes the held side's half of the channel charge
-.subckt ota1_switch held other on onb vdda vssa
+* output-side transmission gate
+.subckt ota1_gate a b on onb vdda vssa
+xn a on b vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xp a onb b vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+.ends ota1_gate
+
+* cmfb-side nmos switch, held node first; the half-size dummy takes the held side's half of the channel charge
+.subckt ota1_switch held other on late vssa
 xn held on other vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xp held onb other vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xnd held onb held vssa sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1
-xpd held on held vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xnd held late held vssa sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1
 .ends ota1_switch
