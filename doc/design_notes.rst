@@ -42,6 +42,13 @@ the limit and with trap integration at the default reltol the same deck takes
 about 3.5 s a microsecond. Device evaluation is 92% of the time, so the
 converter's CPU time follows its transistor count and its edges per clock.
 
+**Tolerance of cm_start.** The common-mode error depends on the switch charge
+each clock, and a loose time step moves it. At tt, trap at reltol 1e-4 gave
+1.9 mV (ota1) and 6.6 mV (ota2) in 178 s of CPU, reltol 1e-3 gave 2.9 and
+7.7 mV in 70 s, reltol 1e-3 with trtol 10 gave 3.2 and 7.8 mV in 45 s, and
+trtol 14 gave 0.6 and 5.4 mV. abstol 1e-10 with vntol 1e-5 moved ota1 by 2 mV.
+KLU saved nothing. The bench runs trap at reltol 1e-3 with trtol 10.
+
 Integrator amplifiers
 ---------------------
 
@@ -72,6 +79,48 @@ of wire load.
 **ota2 loop-gain dummy.** An open-loop dummy amplifier used to load the cut
 loop added Miller capacitance, and the feedback factor read 0.25 instead of
 0.53. Its outputs are held by 10 pF.
+
+**Gain lost over the integrator swing.** At ss_hot and vcmi - 75 mV the ota1
+gain was 61.9 dB at zero output but held 60 dB only within +-138 mV of
+differential output, and gave 56 dB at +-215 mV (DC sweep with the
+common-mode loop held). The fold node sat at 0.395 V and the top of the PMOS
+cascodes at 0.857 V, so the NMOS cascode left saturation at the low end of the
+swing and the PMOS cascode at the high end. In weak inversion at 125 C each
+device needs about 0.15 V, so the sinks (now 10 x 8/2), NMOS cascodes (4 x 8/1)
+and PMOS cascodes (6 x 4/1) were widened, and the diodes that set the cascode
+gates were resized to the new current densities. The fold node is now 0.33 V
+and the cascode tops 0.87 V, and the gain at +-215 mV is 61.7 dB at ss_hot
+(ota1_ac). The offset rose from 3.0 to 3.7 mV (``|mean| + 3 sigma``, 30
+samples at tt) and the supply current from 40.8 to 41.4 uA.
+
+**Replica feeder out of saturation.** After the PMOS cascodes were widened,
+the replica feeder's cascode still ran at its old current density, which put
+``vbnp`` at 0.94 V and its PMOS source in triode at ss_hot. ota2_ac then
+stopped with a timestep too small on ``vbnp``. The feeder cascode now has the
+current density of the output cascodes and ``vbnp`` follows ``topp``.
+
+**Refresh switches below the minimum width.** The ota2 refresh switches were
+scaled from ota1's to 0.125 um with 0.0625 um dummies. The kit's model runs
+them without a warning. They are now 0.3 um (NMOS) and 0.6 um (PMOS) with a
+0.15 um dummy, and tests/test_device_sizes.py checks every sg13_lv instance.
+
+**Refresh dummies fired early.** In cm_start on the modulator stages, the
+output common mode settled 25 mV (ota1) and 44 mV (ota2) above ``vocm`` at tt,
+against 3 mV for ota1 alone with ideal phases. ``p1b`` is made from ``p1``
+inverted in phases and switches first, so the NMOS dummies turned on while
+their switches still conducted and took no charge from the held nodes. The
+refresh capacitors now open on their ``cmc`` side first through NMOS switches
+with half-size dummies, and the output-side gates open two slow inverter
+delays later, when the ``cmc`` side floats. With quarter-size capacitors ota2
+still settled 16 mV low, so its sense and refresh capacitors were doubled
+(8.0 mV at tt, worst of the four corners).
+
+**Timestep too small in cm_start and ota2_ac.** cm_start stopped at ss_cold
+during the supply ramp, with ngspice naming ``vref``, while ``vref`` stood at
+1 V over unpowered level switches. The bench ramps ``vref`` with the supply.
+ota2_ac stopped at ff_cold on a p1 edge at ``ibdut`` with 0.3 ns phase edges,
+and also with a 1 ns step limit, gmin of 1e-15 or itl4 of 50. Its phases now
+have 0.5 ns edges.
 
 Coarse stage
 ------------

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification, the locked limits and the plan. They worked concrete cases
 through it and reported the faults below, each with its failing case. A second
-reading of the plan added case S1. Every fix is in the design, and no limit was
+reading of the plan added case S1, and cases D1 to D3 were found in the
+built amplifiers and their testbenches. Every fix is in the design, and no limit was
 eased. The last column names the test or run that covers the case. A row that
 names a part not built yet is carried in ``signoff/pending``.
 
@@ -113,3 +114,43 @@ Findings
      - ota1 is specified over vcmi +- 75 mV.
      - ota1_ac at both ends of the range at every corner; convert_edge
        (32.25 mV at 0.45 V common mode, k = 1) at every corner
+   * - D1
+     - The refresh switches of ota2 were a quarter of ota1's, 0.125 um wide
+       with dummies of 0.0625 um: 24 devices below the kit's 0.15 um, which
+       the model simulates without a warning.
+     - serious
+     - Switches of NMOS 0.3 um and PMOS 0.6 um with a 0.15 um dummy, and
+       ota2's sense and refresh capacitors doubled to 50 fF and 25 fF so that
+       the larger switch charge moves the output common mode no further. Every
+       sg13_lv instance of the netlists and benches is checked for
+       w/ng >= 0.15 um and l >= 0.13 um, with the parameters passed to it.
+     - tests/test_device_sizes.py; ota2_ac and cm_start at every corner
+   * - D2
+     - At ss_hot and vcmi - 75 mV the ota1 gain held 60 dB only within
+       +-138 mV of differential output and fell to 56 dB at +-215 mV, the
+       first integrator's swing with a 100 mV residue, because the fold node
+       (0.395 V) and the top of the PMOS cascodes (0.857 V) left too little
+       drain voltage for the cascodes. ota1_ac judged the gain at zero output
+       only.
+     - serious
+     - ota1_ac also reads the incremental gain at +-215 mV from a DC sweep
+       with the common-mode loop held, and ``gain_db`` is the lowest of nine
+       cases. The sinks, NMOS cascodes and PMOS cascodes were widened into
+       weak inversion and the bias chain moved the fold node to 0.33 V and
+       the cascode tops to 0.87 V at ss_hot (61.7 dB at +-215 mV). ota2 is
+       scaled alike.
+     - ota1_ac at every corner at three input common modes; ota1_offset
+       (30 samples at tt); ota2_ac at every corner
+   * - D3
+     - cm_start judged a network of its own, with ideal vcmi and vocm and
+       the C11 bottoms fixed at 0.5 V, so the summing-node common-mode shift
+       at 0.45 V input common mode and k = 1 never happened. On the design's
+       own stages and phases the refresh dummies fired before their switches
+       opened, because p1b and p2b switch before p1 and p2, and the output
+       common mode settled 25 mV (ota1) and 44 mV (ota2) high at tt.
+     - serious
+     - cm_start runs dsm_stage1 and dsm_stage2 with refgen, bias and phases.
+       In both amplifiers each refresh capacitor opens on its ``cmc`` side
+       first, and the output-side gates and the NMOS dummies are driven
+       from inverters inside the amplifier (8.0 mV worst, at tt).
+     - cm_start at every corner, 0.45 V input common mode and k = 1
