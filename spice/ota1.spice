@@ -13,7 +13,7 @@ xnbcas vbnr vbnc vbnx vssa sg13_lv_nmos w=8u l=1u ng=1 m=2
 xnbscas vbnx vbsc vbny vssa sg13_lv_nmos w=8u l=0.5u ng=1 m=1
 xnbsink vbny vbnr vssa vssa sg13_lv_nmos w=8u l=2u ng=1 m=2
 
-* nmos cascode gate, a long diode under a cascode-like diode puts the fold node one sink gate voltage up
+* nmos cascode gate, a diode at the cascodes' current density over a long diode, whose voltage the fold node takes
 xnbcg vbnc vbnc vbnd vssa sg13_lv_nmos w=8u l=1u ng=1 m=2
 xnbcd vbnd vbnd vssa vssa sg13_lv_nmos w=3.5u l=4u ng=1 m=1
 
@@ -32,8 +32,8 @@ xptail tail ibias vdda vdda sg13_lv_pmos w=8u l=2u ng=1 m=6
 xinp foldn inp tail vdda sg13_lv_pmos w=40u l=1u ng=8 m=1
 xinn foldp inn tail vdda sg13_lv_pmos w=40u l=1u ng=8 m=1
 
-* fold sinks, gates driven by the cmfb; long channels keep their share of the offset small, and
-* the cascodes on them make up for the low output resistance of long devices in this process
+* fold sinks, gates driven by the cmfb, wide enough to stay in weak inversion at ss_hot so that
+* the stack fits the output swing; the cascodes make up for the low output resistance of this process
 xsinkp sinkp cmc vssa vssa sg13_lv_nmos w=8u l=2u ng=1 m=10
 xsinkn sinkn cmc vssa vssa sg13_lv_nmos w=8u l=2u ng=1 m=10
 xscasp foldp vbsc sinkp vssa sg13_lv_nmos w=8u l=0.5u ng=1 m=5
