@@ -34,9 +34,9 @@ The common-mode feedback drives the sink gates (``cmc``). Two 100 fF sense
 capacitors connect the outputs to ``cmc``. Two 50 fF refresh capacitors are
 charged to ``vocm - vbnr`` in p1 and put across the sense capacitors in p2, so
 the output common mode settles where ``cmc - vbnr`` equals its error. No DC
-current is drawn from ``vocm``. Each refresh capacitor has an NMOS switch on
-its ``cmc`` side with a half-size dummy, and a transmission gate on its output
-side. The output-side gates are driven from p1 and p2 through a chain of three
+current is drawn from ``vocm``. Each refresh capacitor has an NMOS switch
+(0.5/0.13) on its ``cmc`` side with a half-size dummy, and a transmission gate
+(NMOS 0.5/0.13, PMOS 1/0.13) on its output side. The output-side gates are driven from p1 and p2 through a chain of three
 slow inverters inside the amplifier, so they open about two inverter delays
 after the ``cmc`` side, when ``csp_ctl`` and ``csn_ctl`` already float, and
 their charge does not reach the refresh capacitors. The NMOS dummies take the
@@ -54,7 +54,6 @@ NMOS cascodes      4 x 8/1                      5 uA each
 PMOS cascodes      6 x 4/1                      5 uA each
 PMOS sources       2 x 8/2                      5 uA each
 bias branches      4 branches                   2.5 uA each
-refresh switches   NMOS 0.5/0.13, PMOS 1/0.13   dummy NMOS 0.25/0.13
 =================  ===========================  ===========================
 
 The supply current of ota1 is 41.4 uA at tt, the 5 uA of its ``ibias`` pin
@@ -71,7 +70,8 @@ switches are NMOS 0.3/0.13 and PMOS 0.6/0.13 with a 0.15/0.13 dummy. A quarter
 of ota1's switch would be 0.125 um wide with a dummy of 0.0625 um, below the
 kit's 0.15 um. With legal switches on quarter-size capacitors cm_start gave
 16 mV of common-mode error at tt, and 8 mV with the capacitors doubled. The
-switch inverters are those of ota1. Its supply current is 15.1 uA at tt, of which 5 uA is the pin current.
+switch inverters are those of ota1. Its supply current is 15.1 uA at tt, of
+which 5 uA is the pin current.
 
 bias
 ----
