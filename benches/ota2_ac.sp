@@ -35,8 +35,8 @@ xdut inp inn outp outn vocm p1 p1b p2 p2b ibdut vdda vssa ota2
 * integrator capacitors, comparator input and wire on each output
 ci2p outp retn 200f
 ci2n outn retp 200f
-c21p retp 0 100f
-c21n retn 0 100f
+c21p retp 0 105f
+c21n retn 0 105f
 c22p retp 0 12.5f
 c22n retn 0 12.5f
 ccmpp outp 0 10f

@@ -170,3 +170,13 @@ Findings
        first, and the output-side gates and the NMOS dummies are driven
        from inverters inside the amplifier (8.0 mV worst, at tt).
      - cm_start at every corner, 0.45 V input common mode and k = 1
+   * - D4
+     - C22 was a 2.04 um square a half and C21 one 8.16 um square, so with
+       the kit's perimeter capacitance C22/C21 came out 3.9% above 1/16 and
+       the CoI weight of the built ratios was 6098.6 counts a full scale
+       against the 6103.93 in the sequencer (0.45 LSB13 at every coarse
+       transition).
+     - minor
+     - C21 is sixteen 2.04 um units a side, so C22/C21 and C12/C11 are both
+       ratios of whole units and the generated weight holds.
+     - codes_dc and codes_edge; ota2_ac and cm_start load the stage as built
