@@ -85,10 +85,4 @@ xdac inp inn vref vcm vx vr ts tsb bs bsb h hb
 + cm0 cm1 cm2 cm3 cm4 cm5 cm6 cm7 vdda vssa sar_dac
 xcmp vx vr ckc cmp vdda vssa sar_comparator
 
-* wire loads along the array
-cwire_bs bs vssa 10f
-cwire_bsb bsb vssa 10f
-cwire_ts ts vssa 3f
-cwire_tsb tsb vssa 3f
-
 .ends sar_core

@@ -63,8 +63,4 @@ xmrdl rbot vssa vssa vssa sg13_lv_nmos w=4u l=0.13u
 xtx vx inn ts tsb vdda vssa sar_dac_top
 xtr vr inn ts tsb vdda vssa sar_dac_top
 
-* wire loads
-cwire_vx vx vssa 5f
-cwire_vr vr vssa 5f
-
 .ends sar_dac
