@@ -258,6 +258,7 @@ def blocks():
 class Row:
     def __init__(self, name, groups):
         self.cell = layout.create_cell(name)
+        self.blocks = [name_ for name_, group in groups]
         self.columns = []  # (x, net, y of its via1)
         self.spans = {}
         self.x = 0.0
@@ -465,36 +466,41 @@ def pack(spans, shielded):
     return placed, len(tracks)
 
 
+# rows from the bottom up; the array sits over the top row's switches and comparator
+ROWS = [
+    ["slice5", "slice6", "slice7"],
+    ["slice2", "slice3", "drive", "slice4"],
+    ["slice0", "top", "comparator", "dac", "slice1"],
+]
+
+
 def main():
     found = blocks()
-    lower = Row("sar_core_drivers", [(name, found[name]) for name in ("slice4", "slice5", "drive", "slice6", "slice7")])
-    upper = Row("sar_core_switches", [(name, found[name]) for name in ("slice0", "slice1", "top", "comparator", "dac",
-                                                                     "slice2", "slice3")])
+    rows = [Row(f"sar_core_row{index}", [(name, found[name]) for name in names]) for index, names in enumerate(ROWS)]
     array = Array()
+    levels = len(rows)
 
-    # rows centred on each other, the array over the top switches and comparator
-    upper_x = 0.0
-    lower_x = (upper.width - lower.width) / 2
-    middle = (upper.spans["top"][0] + upper.spans["dac"][1]) / 2
-    array_x = middle - array.width / 2
+    # rows centred on the widest
+    widest = max(row.width for row in rows)
+    row_x = [snap((widest - row.width) / 2) for row in rows]
+    middle = row_x[-1] + (rows[-1].spans["top"][0] + rows[-1].spans["dac"][1]) / 2
+    array_x = snap(middle - array.width / 2)
 
-    # terminals of each channel: channel 0 above the lower row, channel 1 above the upper row
-    terminals = [{}, {}]
-    for x, net, y in lower.columns:
-        terminals[0].setdefault(net, []).append(lower_x + x)
-    for x, net, y in upper.columns:
-        terminals[1].setdefault(net, []).append(upper_x + x)
+    # terminals of each channel; channel k lies above row k
+    terminals = [{} for row in rows]
+    for level, row in enumerate(rows):
+        for x, net, y in row.columns:
+            terminals[level].setdefault(net, []).append(row_x[level] + x)
 
-    # metal4 verticals: the array's lines, and risers for nets in both channels
-    verticals = []  # (x, net, highest level, lowest level); levels: 2 array, 1 upper channel, 0 lower channel
+    # metal4 verticals (x, net, highest level, lowest level): the array's lines, and risers between channels
+    verticals = []
     taken = []
     for x, net, y in array.lines:
-        levels = [level for level in (0, 1) if net in terminals[level]]
-        verticals.append((array_x + x, net, 2, min(levels)))
+        verticals.append([array_x + x, net, levels, min(level for level in range(levels) if net in terminals[level])])
         taken.append(array_x + x)
 
     def free_x(wanted):
-        for step in range(2000):
+        for step in range(4000):
             for x in (wanted + step * 0.1, wanted - step * 0.1):
                 if all(abs(x - other) >= RISER_PITCH for other in taken):
                     taken.append(x)
@@ -502,70 +508,68 @@ def main():
         raise RuntimeError(f"no riser place near {wanted}")
 
     from_array = {net for x, net, y in array.lines}
-    for net in sorted(set(terminals[0]) & set(terminals[1])):
-        if net in ("vdda", "vssa"):
-            left = min(terminals[0][net] + terminals[1][net])
-            right = max(terminals[0][net] + terminals[1][net])
-            for index in range(SUPPLY_RISERS):
-                verticals.append((free_x(left + (right - left) * (index + 0.5) / SUPPLY_RISERS), net, 1, 0))
-        elif net in from_array:
-            verticals = [(x, n, high, 0) if n == net else (x, n, high, low) for x, n, high, low in verticals]
-        else:
-            xs = terminals[0][net] + terminals[1][net]
-            verticals.append((free_x(sum(xs) / len(xs)), net, 1, 0))
+    for net in sorted({net for level in terminals for net in level}):
+        present = [level for level in range(levels) if net in terminals[level]]
+        if len(present) < 2 or net in from_array:
+            continue
+        xs = [x for level in present for x in terminals[level][net]]
+        count = SUPPLY_RISERS if net in ("vdda", "vssa") else 1
+        for index in range(count):
+            wanted = min(xs) + (max(xs) - min(xs)) * (index + 0.5) / count if count > 1 else sum(xs) / len(xs)
+            verticals.append([free_x(wanted), net, max(present), min(present)])
     for x, net, high, low in verticals:
-        for level in range(low, min(high, 1) + 1):
+        for level in range(low, min(high, levels - 1) + 1):
             if net in terminals[level]:
                 terminals[level][net].append(x)
 
-    # ports enter on the left, in the lower channel where they have terminals there
-    edge = min(lower_x, upper_x, array_x) - 3.0
+    # ports enter on the left, in the lowest channel that has the net
+    edge = min(row_x + [array_x]) - 3.0
     pins = {}
     for net in PORTS:
-        level = 0 if net in terminals[0] else 1
+        level = min(level for level in range(levels) if net in terminals[level])
         terminals[level][net].append(edge)
         pins[net] = level
 
     tracks = []
-    counts = []
-    for level in (0, 1):
+    for level in range(levels):
         spans = {net: (min(xs) - 0.2, max(max(xs) + 0.2, min(xs) + 0.8)) for net, xs in terminals[level].items()}
-        placed, count = pack(spans, {"vx", "vr"} if level == 1 else set())
-        tracks.append((placed, spans))
-        counts.append(count)
+        placed, count = pack(spans, {"vx", "vr"})
+        tracks.append((placed, spans, count))
 
     # heights
-    lower_y = 0.0
-    channel_y = [lower_y + lower.top + 0.5, 0.0]
-    upper_y = channel_y[0] + counts[0] * TRACK_PITCH + 1.5
-    channel_y[1] = upper_y + upper.top + 0.5
-    array_y = channel_y[1] + counts[1] * TRACK_PITCH + 5.0
+    row_y, channel_y = [], []
+    y = 0.0
+    for level, row in enumerate(rows):
+        row_y.append(y)
+        channel_y.append(y + row.top + 0.5)
+        y = channel_y[-1] + tracks[level][2] * TRACK_PITCH + 1.5
+    array_y = y + 4.5
 
     def track_y(level, net):
         return channel_y[level] + 0.3 + tracks[level][0][net] * TRACK_PITCH
 
-    top.insert(db.DCellInstArray(lower.cell.cell_index(), db.DTrans(snap(lower_x), snap(lower_y))))
-    top.insert(db.DCellInstArray(upper.cell.cell_index(), db.DTrans(snap(upper_x), snap(upper_y))))
-    top.insert(db.DCellInstArray(array.cell.cell_index(), db.DTrans(snap(array_x), snap(array_y))))
+    for level, row in enumerate(rows):
+        top.insert(db.DCellInstArray(row.cell.cell_index(), db.DTrans(row_x[level], snap(row_y[level]))))
+    top.insert(db.DCellInstArray(array.cell.cell_index(), db.DTrans(array_x, snap(array_y))))
 
     # metal3 tracks
-    for level in (0, 1):
-        placed, spans = tracks[level]
-        for net, (left, right) in spans.items():
+    for level in range(levels):
+        for net, (left, right) in tracks[level][1].items():
             y = track_y(level, net)
             box(top, METAL3, left, y - TRACK / 2, right, y + TRACK / 2)
 
     # metal2 columns up to their tracks
-    for level, row, x0, y0 in ((0, lower, lower_x, lower_y), (1, upper, upper_x, upper_y)):
+    for level, row in enumerate(rows):
         for x, net, y in row.columns:
             ty = track_y(level, net)
-            box(top, METAL2, x0 + x - COLUMN / 2, y0 + y - 0.15, x0 + x + COLUMN / 2, ty + 0.15)
-            square(top, VIA2, x0 + x, ty, 0.19)
+            box(top, METAL2, row_x[level] + x - COLUMN / 2, row_y[level] + y - 0.15,
+                row_x[level] + x + COLUMN / 2, ty + 0.15)
+            square(top, VIA2, row_x[level] + x, ty, 0.19)
 
     # metal4 verticals
     for x, net, high, low in verticals:
-        ys = [track_y(level, net) for level in range(low, min(high, 1) + 1) if net in tracks[level][0]]
-        if high == 2:
+        ys = [track_y(level, net) for level in range(low, min(high, levels - 1) + 1) if net in tracks[level][0]]
+        if high == levels:
             line_top = array_y + next(y for lx, n, y in array.lines if n == net and abs(array_x + lx - x) < 1e-6)
         else:
             line_top = max(ys) + 0.15
@@ -581,9 +585,9 @@ def main():
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
-    area = top.dbbox().width() * top.dbbox().height()
-    print(f"sar_core: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um, {area:.0f} um2, "
-          f"tracks {counts[0]} and {counts[1]}")
+    size = top.dbbox()
+    print(f"sar_core: {size.width():.1f} x {size.height():.1f} um, {size.width() * size.height():.0f} um2, "
+          f"tracks {', '.join(str(track[2]) for track in tracks)}")
 
 
 main()
