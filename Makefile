@@ -6,6 +6,7 @@ PYTHON  ?= python3
 export TMPDIR := /tmp
 
 include mk/rtl.mk
+include mk/layout.mk
 
 .PHONY: all setup tools convert sim test unit signoff pending clean
 

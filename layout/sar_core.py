@@ -130,14 +130,14 @@ PORTS = ["inp", "inn", "vref", "vcm", "clk", "track", "half", "sen"] + [f"up{i}"
     [f"dn{i}" for i in range(8)] + ["cmp", "vdda", "vssa"]
 
 # capacitor array, top row first: X unit on vx, R replica unit on vr, H and RH the halves, D dummy
-# columns X R R X share their centroid; the halves sit side by side under the units
+# columns R X X R share their centroid; the halves sit side by side under the units
 ARRAY = [
     "D  D  D  D  D  D",
-    "D  X0 R  R  X1 D",
-    "D  X2 R  R  X3 D",
-    "D  X4 R  R  X5 D",
-    "D  X6 R  R  X7 D",
-    "D  H  RH D  D  D",
+    "D  R  X0 X1 R  D",
+    "D  R  X2 X3 R  D",
+    "D  R  X4 X5 R  D",
+    "D  R  X6 X7 R  D",
+    "D  RH H  D  D  D",
     "D  D  D  D  D  D",
 ]
 BOTTOM = {f"X{i}": f"bot{i}" for i in range(8)} | {"H": "hbot", "R": "rbot", "RH": "rbot"}
@@ -260,6 +260,7 @@ class Row:
         self.cell = layout.create_cell(name)
         self.blocks = [name_ for name_, group in groups]
         self.columns = []  # (x, net, y of its via1)
+        self.places = {}
         self.spans = {}
         self.x = 0.0
         self.well = None
@@ -312,6 +313,7 @@ class Row:
         name, kind, drain, gate, source, width, length, fingers = row
         fingers = fingers_of(width, fingers)
         x0 = self.x
+        self.places.setdefault(name, []).append(x0)
         device = place(self.cell, kind, {"w": um(width), "l": um(length), "ng": str(fingers)}, x0, 0.0)
         metal = shapes_of(device, METAL1)
         stripes = sorted({round((item[0] + item[2]) / 2, 3) for item in metal})
@@ -374,30 +376,32 @@ class Array:
             (ax, ay), (bx, by) = centre[a], centre[b]
             box(self.cell, layer, min(ax, bx) - 1.0, min(ay, by) - 1.0, max(ax, bx) + 1.0, max(ay, by) + 1.0)
 
-        # dummies shorted plate to plate and to each other, replica plates joined
+        def top_net(name):
+            return "vssa" if name == "D" else "vr" if name.startswith("R") else "vx"
+
+        # top plates joined in topmetal1 within each group, dummy and replica bottoms in metal5
         for (row, column), (cx, cy) in centre.items():
             for other in ((row, column + 1), (row + 1, column)):
                 if other not in centre:
                     continue
-                pair = {cells[row][column], cells[other[0]][other[1]]}
-                if pair == {"D"} or pair <= {"R", "RH"}:
-                    bridge(METAL5, (row, column), other)
+                a, b = cells[row][column], cells[other[0]][other[1]]
+                if top_net(a) == top_net(b):
                     bridge(TOPMETAL1, (row, column), other)
+                if {a, b} == {"D"} or {a, b} <= {"R", "RH"}:
+                    bridge(METAL5, (row, column), other)
 
-        # bottom plates, one metal4 line a net under its first cell
+        # bottom plates, one metal4 line a net and column under its first cell
         offsets = [-2.8, -2.2, -1.6, -1.0, 1.0, 1.6, 2.2, 2.8]
-        seen = set()
         for column in range(columns):
-            used = 0
+            used = {}
             for row in range(rows):
                 name = cells[row][column]
-                if name == "D" or BOTTOM[name] in seen:
+                if name == "D" or BOTTOM[name] in used:
                     continue
-                seen.add(BOTTOM[name])
+                used[BOTTOM[name]] = True
                 cx, cy = centre[row, column]
                 size = HALF_CAP if name in ("H", "RH") else UNIT_CAP
-                x, y = cx + offsets[used], cy - size / 2 - 0.35
-                used += 1
+                x, y = cx + offsets[len(used) - 1], cy - size / 2 - 0.35
                 square(self.cell, VIA4, x, y, 0.19)
                 box(self.cell, METAL5, x - 0.2, y - 0.15, x + 0.2, cy - size / 2 + 0.1)
                 self.lines.append((x, BOTTOM[name], y + 0.15))
@@ -410,35 +414,30 @@ class Array:
         box(self.cell, METAL5, cx - 4.6, cy - 1.0, cx - 2.0, cy + 1.0)
         square(self.cell, TOPVIA1, cx - 4.0, cy, 0.42)
 
-        # top plates: topmetal2 down each column, vx columns joined above the array
-        exits = {}
-        vx_columns = []
-        for column in range(columns):
-            members = [row for row in range(rows) if cells[row][column] != "D"]
-            if not members:
-                continue
-            net = "vx" if cells[members[0]][column].startswith(("X", "H")) else "vr"
-            cx = centre[members[0], column][0]
-            if net == "vr" and net in exits:
-                continue
-            for row in members:
-                square(self.cell, TOPVIA2, cx, centre[row, column][1], 0.9)
-            low = -4.0 if net not in exits else centre[members[-1], column][1] - 1.0
-            high = self.height + 3.0 if net == "vx" else centre[members[0], column][1] + 1.0
-            box(self.cell, TOPMETAL2, cx - 1.0, low, cx + 1.0, high)
-            if net == "vx":
-                vx_columns.append(cx)
-            exits.setdefault(net, cx)
-        box(self.cell, TOPMETAL2, min(vx_columns) - 1.0, self.height + 1.0, max(vx_columns) + 1.0, self.height + 3.0)
+        # replica columns joined in topmetal2 over the top dummy row
+        replica = sorted({column for (row, column) in centre if cells[row][column] == "R"})
+        for column in replica:
+            first = min(row for row in range(rows) if cells[row][column] == "R")
+            cx, cy = centre[first, column]
+            square(self.cell, TOPVIA2, cx, cy, 0.9)
+            box(self.cell, TOPMETAL2, cx - 1.0, cy - 1.0, cx + 1.0, self.height + 3.0)
+        box(self.cell, TOPMETAL2, centre[0, replica[0]][0] - 1.0, self.height + 1.0,
+            centre[0, replica[-1]][0] + 1.0, self.height + 3.0)
 
-        # exits down to metal4
-        for net, cx in exits.items():
+        # vx from the half unit and vr from the replica half, down to metal4 under the array
+        self.exits = {}
+        for name, net in (("H", "vx"), ("RH", "vr")):
+            (row, column), = [key for key in centre if cells[key[0]][key[1]] == name]
+            cx, cy = centre[row, column]
+            square(self.cell, TOPVIA2, cx, cy, 0.9)
+            box(self.cell, TOPMETAL2, cx - 1.0, -4.0, cx + 1.0, cy + 1.0)
             square(self.cell, TOPVIA2, cx, -3.0, 0.9)
             square(self.cell, TOPMETAL1, cx, -3.0, 1.9)
             square(self.cell, TOPVIA1, cx, -3.0, 0.42)
             square(self.cell, METAL5, cx, -3.0, 0.8)
             square(self.cell, VIA4, cx, -3.0, 0.19)
             self.lines.append((cx, net, -2.85))
+            self.exits[net] = cx
 
 
 # channels
@@ -466,11 +465,11 @@ def pack(spans, shielded):
     return placed, len(tracks)
 
 
-# rows from the bottom up; the array sits over the top row's switches and comparator
+# rows from the bottom up; the array sits over the top row, its vx exit over the comparator's input pair
 ROWS = [
     ["slice5", "slice6", "slice7"],
     ["slice2", "slice3", "drive", "slice4"],
-    ["slice0", "top", "comparator", "dac", "slice1"],
+    ["slice0", "dac", "top", "comparator", "slice1"],
 ]
 
 
@@ -483,8 +482,8 @@ def main():
     # rows centred on the widest
     widest = max(row.width for row in rows)
     row_x = [snap((widest - row.width) / 2) for row in rows]
-    middle = row_x[-1] + (rows[-1].spans["top"][0] + rows[-1].spans["dac"][1]) / 2
-    array_x = snap(middle - array.width / 2)
+    pair = rows[-1].places["xcmp_xmin1"] + rows[-1].places["xcmp_xmin2"]
+    array_x = snap(row_x[-1] + sum(pair) / len(pair) - array.exits["vx"])
 
     # terminals of each channel; channel k lies above row k
     terminals = [{} for row in rows]
