@@ -125,6 +125,28 @@ all three. In the same run convert_edge at ss_hot
 stopped alike at 35.5 us, in clock 65 of the modulator; trap at a 20 ns step
 ran through that point, trap at reltol 8e-4 stopped earlier, at 17.3 us.
 
+Coarse core layout
+------------------
+
+**Top-plate load of the drawn array.** The first array had the vx units in the
+outer columns (X R R X), joined by TopMetal2 over the replica. The extraction
+gave 36.7 fF on ``vx`` (16 fF of it to ground) and a unit step of 51.8 mV at
+tt, against 57.1 mV on the schematic. With the columns in the order R X X R the
+vx units join in TopMetal1 and leave the array through one short TopMetal2
+exit at the half unit, placed over the comparator's input pair. This gave
+27.7 fF and 53.3 mV. A cell pitch of 8 um instead of 7 um moved the step by
+0.01 mV and was not kept. Of the remaining load about 7 fF goes to ground and
+5 fF to ``vr``, and the rest to the unit bottoms.
+
+**Generated buried layer.** The kit's deck adds nBuLay under any NWell more
+than 3 um across (the NWell shrunk by 1.5 um and grown by 0.5 um). Next to the
+nBuLay that ntap1 draws, this left a sliver narrower than 1 um (NBL.a). The
+NWell of a row is now at most 2.95 um tall, so fingers are at most 2.2 um wide.
+
+**Latch-up spacing.** A run of ten PMOS with one tap placed P+ active more
+than 20 um from its tie (LU.a). Every run of seven devices now starts with a
+tap.
+
 Sequencer
 ---------
 
