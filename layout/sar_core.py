@@ -172,7 +172,7 @@ RISER = 0.22
 RISER_PITCH = 0.6
 CELL_PITCH = 7.0
 FINGER_MAX = 2.2
-TAP_EVERY = 7
+TAP_REACH = 17.0
 SUPPLY_RISERS = 4
 
 layout = db.Layout()
@@ -236,8 +236,10 @@ def blocks():
                "cm": f"cm{unit}", "bot": f"bot{unit}"}
         found[f"slice{unit}"] = expand(UNIT, f"xd{unit}_", rails | shared | own) + \
             expand(DAC_UNIT, f"xdac_xu{unit}_", rails | shared | own)
-    found["drive"] = expand(CORE, "", rails | shared | {net: net for net in (
+    drive = expand(CORE, "", rails | shared | {net: net for net in (
         "track", "trackb", "d1", "d2", "d3", "d4", "half", "nh", "sen", "senb", "clk", "nc", "ckc")})
+    found["drive"] = [row for row in drive if row[0].startswith(("xmt", "xmd"))]
+    found["gates"] = [row for row in drive if row[0].startswith(("xmh", "xmc"))]
     found["dac"] = expand(DAC, "xdac_", rails | shared | {"hbot": "hbot", "rbot": "rbot"})
     found["top"] = expand(DAC_TOP, "xdac_xtx_", rails | shared | {"held": "vx"}) + \
         expand(DAC_TOP, "xdac_xtr_", rails | shared | {"held": "vr"})
@@ -258,41 +260,51 @@ def blocks():
 class Row:
     def __init__(self, name, groups):
         self.cell = layout.create_cell(name)
-        self.blocks = [name_ for name_, group in groups]
         self.columns = []  # (x, net, y of its via1)
         self.places = {}
-        self.spans = {}
         self.x = 0.0
         self.well = None
         self.run = None
+        self.tapped = 0.0
         devices = [row for group in groups for row in group[1]]
         height = max([1.0] + [row[5] / fingers_of(row[5], row[7]) for row in devices])
         self.pad_y = height + 0.45
         self.top = self.pad_y + 0.2
-        for name_, group in groups:
-            start = self.x
-            for kind in ("nmos", "pmos"):
-                members = [row for row in group if row[1] == kind]
-                for index, row in enumerate(members):
-                    if index % TAP_EVERY == 0:
-                        self.close()
-                        self.tap(kind)
-                    self.mos(row)
+
+        # blocks alternate nmos-pmos and pmos-nmos, so neighbours share a well
+        sequence = []
+        for index, (block, rows) in enumerate(groups):
+            for kind in ("nmos", "pmos") if index % 2 == 0 else ("pmos", "nmos"):
+                sequence += [row for row in rows if row[1] == kind]
+        current = None
+        for row in sequence:
+            name_, kind, drain, gate, source, width, length, fingers = row
+            reach = self.x + 0.3 + fingers_of(width, fingers) * (length + 0.38)
+            if kind != current:
                 self.close()
-            self.spans[name_] = (start, self.x)
-            self.x += 1.0
+                self.tap(kind)
+                current = kind
+            elif reach - self.tapped > TAP_REACH:
+                self.close_run()
+                self.tap(kind)
+            self.mos(row)
+        self.close()
         self.width = self.x
 
-    def close(self):
-        if self.well:
-            left, right, height = self.well
-            box(self.cell, NWELL, left, -0.35, right, height + 0.35)
+    def close_run(self):
         if self.run:
             left, right, height = self.run
             box(self.cell, PSD, left - 0.18, -0.3, right + 0.18, height + 0.3)
-        if self.well or self.run or self.x > 0:
+        self.run = None
+
+    def close(self):
+        self.close_run()
+        if self.well:
+            left, right, height = self.well
+            box(self.cell, NWELL, left, -0.35, right, height + 0.35)
+            self.well = None
+        if self.x > 0:
             self.x += 1.5
-        self.well = self.run = None
 
     def via1(self, x, net, y):
         square(self.cell, VIA1, x, y, 0.19)
@@ -300,14 +312,17 @@ class Row:
 
     def tap(self, kind):
         size = 1.0 if kind == "pmos" else 0.78
-        x0 = self.x
+        x0 = self.x + 0.3
         place(self.cell, "ntap1" if kind == "pmos" else "ptap1", {"w": um(size), "l": um(size)}, x0, 0.0)
         centre = x0 + size / 2
         box(self.cell, METAL1, centre - 0.13, 0.2, centre + 0.13, self.pad_y + 0.18)
         self.via1(centre, "vdda" if kind == "pmos" else "vssa", self.pad_y)
         if kind == "pmos":
-            self.well = [x0 - 0.4, x0 + size + 0.4, size]
-        self.x = x0 + size + 1.0
+            if self.well is None:
+                self.well = [x0 - 0.4, x0 + size + 0.4, size]
+            self.well[1] = max(self.well[1], x0 + size + 0.4)
+        self.tapped = x0 + size
+        self.x = x0 + size + 0.8
 
     def mos(self, row):
         name, kind, drain, gate, source, width, length, fingers = row
@@ -350,7 +365,7 @@ class Row:
                 self.run = [x0, x0 + active_right, active_top]
             self.run[1] = x0 + active_right
             self.run[2] = max(self.run[2], active_top)
-        self.x = gate_x + 0.5
+        self.x = gate_x + 0.3
 
 
 # capacitor array
@@ -467,9 +482,10 @@ def pack(spans, shielded):
 
 # rows from the bottom up; the array sits over the top row, its vx exit over the comparator's input pair
 ROWS = [
-    ["slice5", "slice6", "slice7"],
-    ["slice2", "slice3", "drive", "slice4"],
-    ["slice0", "dac", "top", "comparator", "slice1"],
+    ["slice6", "slice7", "drive"],
+    ["slice3", "slice4", "slice5"],
+    ["slice0", "slice1", "slice2"],
+    ["gates", "dac", "top", "comparator"],
 ]
 
 
