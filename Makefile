@@ -40,7 +40,7 @@ signoff: setup rtl
 pending:
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 
-test: unit signoff pending
+test: unit layout-signoff signoff pending
 
 clean:
 	rm -rf build

@@ -36,7 +36,6 @@ unit to inp            N and P 1u / 0.13u  settles through 20 kOhm in a clock
 unit to vcm            N 1u / 0.13u        2 ns with a unit at ss_cold
 unit to vref, vssa     P, N 0.5u / 0.13u   one step settles in a few ns
 replica to inn, vcm    8.5u, 8u / 0.13u    sum of the array's switches
-wire loads             5 fF on vx and vr   route to the comparator
 =====================  ==================  ==================================
 
 The port list is in the block table of the blocks reference. ``ts`` and
@@ -75,6 +74,45 @@ because the latch outputs then linger near mid-supply before they resolve.
 loop_comparator is the same circuit at about half size (pair 2u / 0.5u), on
 ``clk`` and ``en``, with ``vset`` clearing the low side of the SR latch. ``v`` is
 high when ``inp`` is above ``inn``.
+
+Layout
+------
+
+sar_core is drawn by ``layout/sar_core.py`` with the kit's PCells (``make
+layout`` writes ``build/layout/sar_core.gds``, ``make layout-picture`` the
+picture in ``doc/sar_core_layout.png``). It is signed off on its own in
+``signoff/sar_core.toml``. Every device size is one line of the script's tables,
+under the name of the schematic device, and LVS holds the two alike.
+
+The capacitor array sits on top. Its units are placed at a 7 um pitch in the
+order below, top row first, where X is a unit on ``vx``, R a replica unit on
+``vr``, H and RH the two halves and D a dummy::
+
+    D  D   D   D   D  D
+    D  R   X0  X1  R  D
+    D  R   X2  X3  R  D
+    D  R   X4  X5  R  D
+    D  R   X6  X7  R  D
+    D  RH  H   D   D  D
+    D  D   D   D   D  D
+
+The X and R columns share their centroid, and the halves sit side by side. The
+vx plates are joined in TopMetal1 and leave through a short TopMetal2 exit at
+the half unit, which lies over the comparator's input pair. The two replica
+columns are joined in TopMetal2 over the top dummy row and leave at the replica
+half. The dummies have both plates on ``vssa``, so LVS drops them. Each bottom
+plate runs down in Metal4 to its switches.
+
+The devices stand in four rows under the array: units 6 and 7 with the top
+plate and bottom plate drivers at the bottom, then units 3 to 5, units 0 to 2,
+and at the top the half unit and comparator clock gates, the array's own
+switches, the top switches and the comparator. The comparator's input pair is
+drawn as four single-finger halves in the order A B B A. Devices wider than
+2.2 um are folded, so that no NWell is 3 um tall (the kit's deck then generates
+a buried layer). Every terminal rises in Metal2 to a Metal3 track of its net in
+the channel above its row. Nets that reach more than one channel, and the
+bottom plates, run in Metal4. The tracks of ``vx`` and ``vr`` keep an empty
+track on each side. The ports are labelled on Metal3 at the left edge.
 
 Results
 -------

@@ -395,7 +395,7 @@ class Array:
             return "vssa" if name == "D" else "vr" if name.startswith("R") else "vx"
 
         # top plates joined in topmetal1 within each group, dummy and replica bottoms in metal5
-        for (row, column), (cx, cy) in centre.items():
+        for row, column in centre:
             for other in ((row, column + 1), (row + 1, column)):
                 if other not in centre:
                     continue
@@ -408,15 +408,15 @@ class Array:
         # bottom plates, one metal4 line a net and column under its first cell
         offsets = [-2.8, -2.2, -1.6, -1.0, 1.0, 1.6, 2.2, 2.8]
         for column in range(columns):
-            used = {}
+            used = []
             for row in range(rows):
                 name = cells[row][column]
                 if name == "D" or BOTTOM[name] in used:
                     continue
-                used[BOTTOM[name]] = True
                 cx, cy = centre[row, column]
                 size = HALF_CAP if name in ("H", "RH") else UNIT_CAP
-                x, y = cx + offsets[len(used) - 1], cy - size / 2 - 0.35
+                x, y = cx + offsets[len(used)], cy - size / 2 - 0.35
+                used.append(BOTTOM[name])
                 square(self.cell, VIA4, x, y, 0.19)
                 box(self.cell, METAL5, x - 0.2, y - 0.15, x + 0.2, cy - size / 2 + 0.1)
                 self.lines.append((x, BOTTOM[name], y + 0.15))
@@ -458,7 +458,7 @@ class Array:
 # channels
 
 def pack(spans, shielded):
-    """Left-edge packing of net spans onto tracks; a shielded net keeps the tracks beside it empty."""
+    """Net spans packed onto tracks from the left edge. A shielded net keeps the tracks beside it empty."""
     tracks = []
     placed = {}
 
