@@ -86,7 +86,6 @@ DAC_TOP = {
     "xmdp": ("pmos", "held ts held", 0.5, 0.13, 1),
 }
 
-# xmin1 and xmin2 are each drawn as two single-finger halves in common centroid
 COMPARATOR = {
     "xmckn1": ("nmos", "clkb clk vssa", 0.5, 0.13, 1),
     "xmckp1": ("pmos", "clkb clk vdda", 1.0, 0.13, 1),
@@ -123,6 +122,13 @@ COMPARATOR = {
     "xmod2": ("pmos", "qd qb vdda", 0.6, 0.13, 1),
 }
 
+# comparator placement, left to right; the right half is the left one mirrored about the tail,
+# so that the input pair stands A B B A in the middle
+COMPARATOR_LEFT = ["xmob4", "xmckp1", "xmsa1", "xmsa2", "xmob2", "xmip2", "xmrp3", "xmlp1", "xmrp1",
+                   "xmob3", "xmckn1", "xmsa3", "xmsa4", "xmob1", "xmip1", "xmln1", "xmin1a", "xmin2a", "xmtail"]
+COMPARATOR_RIGHT = ["xmin2b", "xmin1b", "xmln2", "xmin3", "xmod1", "xmsb4", "xmsb3", "xmckn2",
+                    "xmrp2", "xmlp2", "xmrp4", "xmin4", "xmod2", "xmsb2", "xmsb1", "xmckp2"]
+
 UNIT_CAP = 5.0
 HALF_CAP = 3.52
 
@@ -137,7 +143,7 @@ ARRAY = [
     "D  R  X2 X3 R  D",
     "D  R  X4 X5 R  D",
     "D  R  X6 X7 R  D",
-    "D  RH H  D  D  D",
+    "D  D  D  H  RH D",
     "D  D  D  D  D  D",
 ]
 BOTTOM = {f"X{i}": f"bot{i}" for i in range(8)} | {"H": "hbot", "R": "rbot", "RH": "rbot"}
@@ -174,6 +180,8 @@ CELL_PITCH = 7.0
 FINGER_MAX = 2.2
 TAP_REACH = 17.0
 SUPPLY_RISERS = 4
+# nets whose tracks keep the tracks beside them empty: the comparator inputs and its latch
+SHIELDED = {"vx", "vr", "xcmp_dp", "xcmp_dq", "xcmp_outp", "xcmp_outn"}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -243,15 +251,20 @@ def blocks():
     found["dac"] = expand(DAC, "xdac_", rails | shared | {"hbot": "hbot", "rbot": "rbot"})
     found["top"] = expand(DAC_TOP, "xdac_xtx_", rails | shared | {"held": "vx"}) + \
         expand(DAC_TOP, "xdac_xtr_", rails | shared | {"held": "vr"})
-    comparator = expand(COMPARATOR, "xcmp_", rails | shared | {"clk": "ckc", "cmp": "cmp"})
-    pair = {row[0]: row for row in comparator if row[0] in ("xcmp_xmin1", "xcmp_xmin2")}
-    halves = []
-    for name in ("xcmp_xmin1", "xcmp_xmin2", "xcmp_xmin2", "xcmp_xmin1"):
-        name, kind, drain, gate, source, width, length, fingers = pair[name]
-        halves.append((name, kind, drain, gate, source, width / fingers, length, 1))
-    rest = [row for row in comparator if row[0] not in pair]
-    nmos = [row for row in rest if row[1] == "nmos"]
-    found["comparator"] = nmos[:5] + halves + nmos[5:] + [row for row in rest if row[1] == "pmos"]
+    comparator = {row[0][len("xcmp_"):]: row for row in expand(COMPARATOR, "xcmp_", rails | shared |
+                                                                  {"clk": "ckc", "cmp": "cmp"})}
+    for name in ("xmin1", "xmin2"):
+        row = comparator.pop(name)
+        comparator[name + "a"] = comparator[name + "b"] = row[:5] + (row[5] / row[7], row[6], 1)
+
+    # the right half mirrors the left, with drain and source swapped
+    def half(names, mirrored):
+        rows = [comparator[name] for name in names]
+        return [row[:2] + (row[4], row[3], row[2]) + row[5:] if mirrored else row for row in rows]
+
+    found["comparator_left"] = half(COMPARATOR_LEFT, False)
+    found["comparator_right"] = half(COMPARATOR_RIGHT, True)
+    return found
     return found
 
 
@@ -480,12 +493,13 @@ def pack(spans, shielded):
     return placed, len(tracks)
 
 
-# rows from the bottom up; the array sits over the top row, its vx exit over the comparator's input pair
+# rows from the bottom up; the array stands over the top row with its exits just left of the comparator,
+# so that no line of the array lands in the comparator's channel
 ROWS = [
     ["slice6", "slice7", "drive"],
     ["slice3", "slice4", "slice5"],
     ["slice0", "slice1", "slice2"],
-    ["gates", "dac", "top", "comparator"],
+    ["gates", "dac", "top", "comparator_left", "comparator_right"],
 ]
 
 
@@ -498,8 +512,7 @@ def main():
     # rows centred on the widest
     widest = max(row.width for row in rows)
     row_x = [snap((widest - row.width) / 2) for row in rows]
-    pair = rows[-1].places["xcmp_xmin1"] + rows[-1].places["xcmp_xmin2"]
-    array_x = snap(row_x[-1] + sum(pair) / len(pair) - array.exits["vx"])
+    array_x = snap(row_x[-1] + rows[-1].places[f"xcmp_{COMPARATOR_LEFT[0]}"][0] - array.width + CELL_PITCH / 2)
 
     # terminals of each channel; channel k lies above row k
     terminals = [{} for row in rows]
@@ -548,7 +561,7 @@ def main():
     tracks = []
     for level in range(levels):
         spans = {net: (min(xs) - 0.2, max(max(xs) + 0.2, min(xs) + 0.8)) for net, xs in terminals[level].items()}
-        placed, count = pack(spans, {"vx", "vr"})
+        placed, count = pack(spans, SHIELDED)
         tracks.append((placed, spans, count))
 
     # heights
