@@ -88,31 +88,35 @@ The capacitor array sits on top. Its units are placed at a 7 um pitch in the
 order below, top row first, where X is a unit on ``vx``, R a replica unit on
 ``vr``, H and RH the two halves and D a dummy::
 
-    D  D   D   D   D  D
-    D  R   X0  X1  R  D
-    D  R   X2  X3  R  D
-    D  R   X4  X5  R  D
-    D  R   X6  X7  R  D
-    D  RH  H   D   D  D
-    D  D   D   D   D  D
+    D  D   D   D   D   D
+    D  R   X0  X1  R   D
+    D  R   X2  X3  R   D
+    D  R   X4  X5  R   D
+    D  R   X6  X7  R   D
+    D  D   D   H   RH  D
+    D  D   D   D   D   D
 
 The X and R columns share their centroid, and the halves sit side by side. The
 vx plates are joined in TopMetal1 and leave through a short TopMetal2 exit at
-the half unit, which lies over the comparator's input pair. The two replica
-columns are joined in TopMetal2 over the top dummy row and leave at the replica
-half. The dummies have both plates on ``vssa``, so LVS drops them. Each bottom
-plate runs down in Metal4 to its switches.
+the half unit. The two replica columns are joined in TopMetal2 over the top
+dummy row and leave at the replica half. The dummies have both plates on
+``vssa``, so LVS drops them. Each bottom plate runs down in Metal4 to its
+switches.
 
 The devices stand in four rows under the array: units 6 and 7 with the top
 plate and bottom plate drivers at the bottom, then units 3 to 5, units 0 to 2,
 and at the top the half unit and comparator clock gates, the array's own
-switches, the top switches and the comparator. The comparator's input pair is
-drawn as four single-finger halves in the order A B B A. Devices wider than
-2.2 um are folded, so that no NWell is 3 um tall (the kit's deck then generates
-a buried layer). Every terminal rises in Metal2 to a Metal3 track of its net in
-the channel above its row. Nets that reach more than one channel, and the
-bottom plates, run in Metal4. The tracks of ``vx`` and ``vr`` keep an empty
-track on each side. The ports are labelled on Metal3 at the left edge.
+switches, the top switches and the comparator. Devices wider than 2.2 um are
+folded, so that no NWell is 3 um tall (the kit's deck then generates a buried
+layer). Every terminal rises in Metal2 to a Metal3 track of its net in the
+channel above its row. Nets that reach more than one channel, and the bottom
+plates, run in Metal4. The ports are labelled on Metal3 at the left edge.
+
+The comparator stands at the right end of the top row, beside the array, so
+that no line of the array lands in its channel. Its right half is the left one
+mirrored about the tail, with the input pair drawn as four single-finger halves
+in the order A B B A in the middle. The tracks of ``vx``, ``vr``, ``dp``,
+``dq``, ``outp`` and ``outn`` keep an empty track on each side.
 
 Results
 -------

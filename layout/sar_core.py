@@ -177,6 +177,10 @@ TRACK_PITCH = 0.48
 RISER = 0.22
 RISER_PITCH = 0.6
 CELL_PITCH = 7.0
+# extra space between unit and replica columns, and inside the dummy ring, to keep the
+# top-plate coupling of vx and vr small and alike
+SIDE_GAP = 3.0
+RING_GAP = 3.0
 FINGER_MAX = 2.2
 TAP_REACH = 17.0
 SUPPLY_RISERS = 4
@@ -389,13 +393,27 @@ class Array:
         self.lines = []  # metal4 down from the array: (x, net, y of its top)
         cells = [line.split() for line in ARRAY]
         rows, columns = len(cells), len(cells[0])
-        self.width = columns * CELL_PITCH
-        self.height = rows * CELL_PITCH
+        def ring(line):
+            return set(line) == {"D"}
+
+        left = [0.0]
+        for column in range(1, columns):
+            kinds = {cells[row][column - 1][0] + cells[row][column][0] for row in range(rows)}
+            gap = SIDE_GAP if kinds & {"RX", "XR"} else 0.0
+            if ring([line[column - 1] for line in cells]) or ring([line[column] for line in cells]):
+                gap = RING_GAP
+            left.append(left[-1] + CELL_PITCH + gap)
+        bottom = [0.0]
+        for row in range(rows - 2, -1, -1):
+            gap = RING_GAP if ring(cells[row]) or ring(cells[row + 1]) else 0.0
+            bottom.insert(0, bottom[0] + CELL_PITCH + gap)
+        self.width = left[-1] + CELL_PITCH
+        self.height = bottom[0] + CELL_PITCH
         centre = {}
         for row, names in enumerate(cells):
             for column, name in enumerate(names):
-                cx = column * CELL_PITCH + CELL_PITCH / 2
-                cy = (rows - 1 - row) * CELL_PITCH + CELL_PITCH / 2
+                cx = left[column] + CELL_PITCH / 2
+                cy = bottom[row] + CELL_PITCH / 2
                 centre[row, column] = (cx, cy)
                 size = HALF_CAP if name in ("H", "RH") else UNIT_CAP
                 place(self.cell, "cmim", {"w": um(size), "l": um(size)}, cx - size / 2, cy - size / 2)
@@ -451,6 +469,16 @@ class Array:
             box(self.cell, TOPMETAL2, cx - 1.0, cy - 1.0, cx + 1.0, self.height + 3.0)
         box(self.cell, TOPMETAL2, centre[0, replica[0]][0] - 1.0, self.height + 1.0,
             centre[0, replica[-1]][0] + 1.0, self.height + 3.0)
+
+        # vx gets a like topmetal2 frame under the bottom dummy row, so that its ground load matches vr's
+        units = sorted({column for (row, column) in centre if cells[row][column].startswith("X")})
+        for column in units:
+            last = max(row for row in range(rows) if cells[row][column].startswith("X"))
+            cx, cy = centre[last, column]
+            square(self.cell, TOPVIA2, cx, cy, 0.9)
+            box(self.cell, TOPMETAL2, cx - 1.0, -1.5, cx + 1.0, cy + 1.0)
+        box(self.cell, TOPMETAL2, centre[0, 0][0] - 1.0, -1.5, centre[0, units[-1]][0] + 1.0, 0.5)
+        box(self.cell, TOPMETAL2, centre[0, 0][0] - 1.0, -1.5, centre[0, 0][0] + 1.0, self.height)
 
         # vx from the half unit and vr from the replica half, down to metal4 under the array
         self.exits = {}
