@@ -118,6 +118,31 @@ mirrored about the tail, with the input pair drawn as four single-finger halves
 in the order A B B A in the middle. The tracks of ``vx``, ``vr``, ``dp``,
 ``dq``, ``outp`` and ``outn`` keep an empty track on each side.
 
+The replica must pass the same share of the input to ``vr`` as the array does
+to ``vx``, because the steps use the array's share alone. Its TopMetal2 frame
+over the top dummy row loads ``vr``, so ``vx`` has a like frame under the
+bottom dummy row and up the left dummy column. The unit and replica columns
+stand 3 um further apart than the unit pitch, and so does the dummy ring.
+
+The figures of the drawn core come from ``signoff run signoff/sar_core.toml``
+(capacitance extracted by Magic, no mismatch). sar_core_step samples -VREF/2,
+moves the half unit, steps all eight units down at once and prints the mean
+step and the error of the last level, referred to the input. The row
+end_level holds that error within 4 mV.
+
+=========================================  ========  ========  ========
+figure (drawn core)                        tt        ss_cold   ff_cold
+=========================================  ========  ========  ========
+end_error_mv (end_level row)               -2.01     -2.56     -1.60
+unit_step_mv                               51.73     52.24     51.14
+=========================================  ========  ========  ========
+
+On the schematic the same bench gives -0.21 mV and 57.09 mV at tt. The core
+measures 133.4 um x 121.4 um (16201 um2) and carries 2023 fF of wiring
+capacitance. The kit's KLayout deck finds no error, LVS matches the schematic,
+and the planted fault (the bottom plate of unit 1 wired to the switch of unit
+0) is reported by LVS.
+
 Results
 -------
 

@@ -133,10 +133,34 @@ outer columns (X R R X), joined by TopMetal2 over the replica. The extraction
 gave 36.7 fF on ``vx`` (16 fF of it to ground) and a unit step of 51.8 mV at
 tt, against 57.1 mV on the schematic. With the columns in the order R X X R the
 vx units join in TopMetal1 and leave the array through one short TopMetal2
-exit at the half unit, placed over the comparator's input pair. This gave
-27.7 fF and 53.3 mV. A cell pitch of 8 um instead of 7 um moved the step by
-0.01 mV and was not kept. Of the remaining load about 7 fF goes to ground and
-5 fF to ``vr``, and the rest to the unit bottoms.
+exit at the half unit. This gave 27.7 fF and 53.3 mV. The absolute step turned
+out not to matter much, because the sampled input and the steps share the
+array's gain.
+
+**Comparator offset from the channel routing.** With the comparator's devices
+in schematic order and the array's bottom-plate lines landing in its channel,
+its latch nodes carried 23 to 45 fF of wiring each, unequally (``dp`` 25.7 fF,
+``dq`` 23.5 fF), and ``vr`` had 2.2 fF to the tail and 2.1 fF to ``clkb``
+against 0.7 and 0.1 fF on ``vx``. The extracted ramp (tt, mismatch samples 1
+and 2) then read one step high at every input just above a level, a wrong
+decision with ``vx`` 23 mV above ``vr``, and gave a residue of 62.5 mV in both
+samples. The comparator now stands beside the array in two halves mirrored
+about the tail, and the tracks of ``dp``, ``dq``, ``outp`` and ``outn`` keep
+empty tracks beside them (11.5 and 10.6 fF on ``dp`` and ``dq``, 19.2 and
+20.8 fF on ``outp`` and ``outn``).
+
+**Replica load.** After that fix the ramp still read one step high in sample 1
+(62.5 mV) and at three inputs in sample 2 (36.3 mV). The replica columns are
+joined by a TopMetal2 frame over the top dummy row, which gave ``vr`` 14.8 fF
+to ground against 7.7 fF on ``vx``. The replica then passes a smaller share of
+the input than the array, while the steps use the array's share alone, so the
+last level at -VREF/2 sat 8.4 mV low (sar_core_step at tt, input-referred,
+against -0.2 mV on the schematic). Wider gaps between unit and replica columns
+and inside the dummy ring took the coupling of ``vx`` into ``vr`` from 6.2 fF
+to 3.5 fF but left the error. ``vx`` now has a like TopMetal2 frame under the
+bottom dummy row and up the left dummy column, which brings the error to
+-2.0 mV at tt, -2.6 mV at ss_cold and -1.6 mV at ff_cold. The unit step falls
+to 51.7 mV at tt.
 
 **Generated buried layer.** The kit's deck adds nBuLay under any NWell more
 than 3 um across (the NWell shrunk by 1.5 um and grown by 0.5 um). Next to the
