@@ -122,8 +122,8 @@ COMPARATOR = {
     "xmod2": ("pmos", "qd qb vdda", 0.6, 0.13, 1),
 }
 
-# comparator placement, left to right; the right half is the left one mirrored about the tail,
-# so that the input pair stands A B B A in the middle
+# comparator placement, left to right. The right half is the left one mirrored about the tail,
+# so that the input pair stands A B B A in the middle.
 COMPARATOR_LEFT = ["xmob4", "xmckp1", "xmsa1", "xmsa2", "xmob2", "xmip2", "xmrp3", "xmlp1", "xmrp1",
                    "xmob3", "xmckn1", "xmsa3", "xmsa4", "xmob1", "xmip1", "xmln1", "xmin1a", "xmin2a", "xmtail"]
 COMPARATOR_RIGHT = ["xmin2b", "xmin1b", "xmln2", "xmin3", "xmod1", "xmsb4", "xmsb3", "xmckn2",
@@ -136,7 +136,7 @@ PORTS = ["inp", "inn", "vref", "vcm", "clk", "track", "half", "sen"] + [f"up{i}"
     [f"dn{i}" for i in range(8)] + ["cmp", "vdda", "vssa"]
 
 # capacitor array, top row first: X unit on vx, R replica unit on vr, H and RH the halves, D dummy
-# columns R X X R share their centroid; the halves sit side by side under the units
+# the R and X columns share their centroid, and the halves sit side by side under the units
 ARRAY = [
     "D  D  D  D  D  D",
     "D  R  X0 X1 R  D",
@@ -481,7 +481,6 @@ class Array:
         box(self.cell, TOPMETAL2, centre[0, 0][0] - 1.0, -1.5, centre[0, 0][0] + 1.0, self.height)
 
         # vx from the half unit and vr from the replica half, down to metal4 under the array
-        self.exits = {}
         for name, net in (("H", "vx"), ("RH", "vr")):
             (row, column), = [key for key in centre if cells[key[0]][key[1]] == name]
             cx, cy = centre[row, column]
@@ -493,7 +492,6 @@ class Array:
             square(self.cell, METAL5, cx, -3.0, 0.8)
             square(self.cell, VIA4, cx, -3.0, 0.19)
             self.lines.append((cx, net, -2.85))
-            self.exits[net] = cx
 
 
 # channels
@@ -521,8 +519,8 @@ def pack(spans, shielded):
     return placed, len(tracks)
 
 
-# rows from the bottom up; the array stands over the top row with its exits just left of the comparator,
-# so that no line of the array lands in the comparator's channel
+# rows from the bottom up. The array stands over the top row with its exits just left of the
+# comparator, so that no line of the array lands in the comparator's channel.
 ROWS = [
     ["slice6", "slice7", "drive"],
     ["slice3", "slice4", "slice5"],
