@@ -137,7 +137,13 @@ end_error_mv (end_level row)               -2.01     -2.56     -1.60
 unit_step_mv                               51.73     52.24     51.14
 =========================================  ========  ========  ========
 
-On the schematic the same bench gives -0.21 mV and 57.09 mV at tt. The core
+On the schematic the same bench gives -0.21 mV and 57.09 mV at tt.
+
+sar_ramp with the extracted core in place of sar_dac and sar_comparator (a copy
+of the converter's configuration, tt, mismatch samples 1 and 2) gave a residue
+of 42.3 mV and 40.3 mV in 676 s and 653 s of CPU. The schematic, without its
+former wire loads, gave 40.3 mV and 38.3 mV in 465 s and 463 s with the same
+seeds. The core
 measures 133.4 um x 121.4 um (16201 um2) and carries 2023 fF of wiring
 capacitance. The kit's KLayout deck finds no error, LVS matches the schematic,
 and the planted fault (the bottom plate of unit 1 wired to the switch of unit

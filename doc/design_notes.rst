@@ -160,7 +160,8 @@ and inside the dummy ring took the coupling of ``vx`` into ``vr`` from 6.2 fF
 to 3.5 fF but left the error. ``vx`` now has a like TopMetal2 frame under the
 bottom dummy row and up the left dummy column, which brings the error to
 -2.0 mV at tt, -2.6 mV at ss_cold and -1.6 mV at ff_cold. The unit step falls
-to 51.7 mV at tt.
+to 51.7 mV at tt. The extracted ramp then gave 42.3 mV (sample 1) and 40.3 mV
+(sample 2), against 40.3 mV and 38.3 mV on the schematic.
 
 **Generated buried layer.** The kit's deck adds nBuLay under any NWell more
 than 3 um across (the NWell shrunk by 1.5 um and grown by 0.5 um). Next to the
