@@ -6,6 +6,7 @@ PYTHON  ?= python3
 export TMPDIR := /tmp
 
 include mk/rtl.mk
+include mk/layout.mk
 include mk/crossed.mk
 
 .PHONY: all setup tools convert sim test unit signoff pending clean
@@ -40,7 +41,7 @@ signoff: setup rtl
 pending:
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 
-test: unit signoff pending
+test: unit layout-signoff signoff pending
 
 clean:
 	rm -rf build

@@ -36,7 +36,6 @@ unit to inp            N and P 1u / 0.13u  settles through 20 kOhm in a clock
 unit to vcm            N 1u / 0.13u        2 ns with a unit at ss_cold
 unit to vref, vssa     P, N 0.5u / 0.13u   one step settles in a few ns
 replica to inn, vcm    8.5u, 8u / 0.13u    sum of the array's switches
-wire loads             5 fF on vx and vr   route to the comparator
 =====================  ==================  ==================================
 
 The port list is in the block table of the blocks reference. ``ts`` and
@@ -75,6 +74,80 @@ because the latch outputs then linger near mid-supply before they resolve.
 loop_comparator is the same circuit at about half size (pair 2u / 0.5u), on
 ``clk`` and ``en``, with ``vset`` clearing the low side of the SR latch. ``v`` is
 high when ``inp`` is above ``inn``.
+
+Layout
+------
+
+sar_core is drawn by ``layout/sar_core.py`` with the kit's PCells (``make
+layout`` writes ``build/layout/sar_core.gds``, ``make layout-picture`` the
+picture in ``doc/sar_core_layout.png``). It is signed off on its own in
+``signoff/sar_core.toml``. Every device size is one line of the script's tables,
+under the name of the schematic device, and LVS holds the two alike.
+
+The capacitor array sits on top. Its units are placed at a 7 um pitch in the
+order below, top row first, where X is a unit on ``vx``, R a replica unit on
+``vr``, H and RH the two halves and D a dummy::
+
+    D  D   D   D   D   D
+    D  R   X0  X1  R   D
+    D  R   X2  X3  R   D
+    D  R   X4  X5  R   D
+    D  R   X6  X7  R   D
+    D  D   D   H   RH  D
+    D  D   D   D   D   D
+
+The X and R columns share their centroid, and the halves sit side by side. The
+vx plates are joined in TopMetal1 and leave through a short TopMetal2 exit at
+the half unit. The two replica columns are joined in TopMetal2 over the top
+dummy row and leave at the replica half. The dummies have both plates on
+``vssa``, so LVS drops them. Each bottom plate runs down in Metal4 to its
+switches.
+
+The devices stand in four rows under the array: units 6 and 7 with the top
+plate and bottom plate drivers at the bottom, then units 3 to 5, units 0 to 2,
+and at the top the half unit and comparator clock gates, the array's own
+switches, the top switches and the comparator. Devices wider than 2.2 um are
+folded, so that no NWell is 3 um tall (the kit's deck then generates a buried
+layer). Every terminal rises in Metal2 to a Metal3 track of its net in the
+channel above its row. Nets that reach more than one channel, and the bottom
+plates, run in Metal4. The ports are labelled on Metal3 at the left edge.
+
+The comparator stands at the right end of the top row, beside the array, so
+that no line of the array lands in its channel. Its right half is the left one
+mirrored about the tail, with the input pair drawn as four single-finger halves
+in the order A B B A in the middle. The tracks of ``vx``, ``vr``, ``dp``,
+``dq``, ``outp`` and ``outn`` keep an empty track on each side.
+
+The replica must pass the same share of the input to ``vr`` as the array does
+to ``vx``, because the steps use the array's share alone. Its TopMetal2 frame
+over the top dummy row loads ``vr``, so ``vx`` has a like frame under the
+bottom dummy row and up the left dummy column. The unit and replica columns
+stand 3 um further apart than the unit pitch, and so does the dummy ring.
+
+The figures of the drawn core come from ``signoff run signoff/sar_core.toml``
+(capacitance extracted by Magic, no mismatch). sar_core_step samples -VREF/2,
+moves the half unit, steps all eight units down at once and prints the mean
+step and the error of the last level, referred to the input. The row
+end_level holds that error within 4 mV.
+
+=========================================  ========  ========  ========
+figure (drawn core)                        tt        ss_cold   ff_cold
+=========================================  ========  ========  ========
+end_error_mv (end_level row)               -2.01     -2.56     -1.60
+unit_step_mv                               51.73     52.24     51.14
+=========================================  ========  ========  ========
+
+On the schematic the same bench gives -0.21 mV and 57.09 mV at tt.
+
+sar_ramp with the extracted core in place of sar_dac and sar_comparator (a copy
+of the converter's configuration, tt, mismatch samples 1 and 2) gave a residue
+of 42.3 mV and 40.3 mV in 676 s and 653 s of CPU. The schematic, without its
+former wire loads, gave 40.3 mV and 38.3 mV in 465 s and 463 s with the same
+seeds. The core
+measures 133.4 um x 121.4 um (16201 um2) and carries 2023 fF of wiring
+capacitance. The kit's KLayout deck finds no error, LVS matches the schematic,
+and the planted fault (the bottom plate of unit 1 wired to the switch of unit
+0) is reported by LVS.
 
 Results
 -------
