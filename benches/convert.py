@@ -13,6 +13,7 @@ import re
 import shutil
 import sys
 
+import coreloads
 import spicerun
 
 PERIOD_NS = 500.0
@@ -140,7 +141,7 @@ rinn inn_src inn {SOURCE_OHMS:g}
 
 xdut inp inn vref ibias clk track half sen {bits('up', 8)} {bits('dn', 8)}
 + {bits('lvlp', 8)} {bits('lvln', 8)} frst smp len vset cmp v vdda 0 rakezoom
-
+{coreloads.lines("xdut.xsar", listed)}
 xseq clk rst_n cmp v track half sen {bits('up', 8)} {bits('dn', 8)}
 + {bits('lvlp', 8)} {bits('lvln', 8)} frst smp len vset vdda 0 seq_cosim vvp="{vvp}"
 

@@ -7,6 +7,7 @@ import shutil
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import coreloads  # noqa: E402
 import spicerun  # noqa: E402
 
 STEP_MV = 62.5
@@ -15,10 +16,13 @@ CLOCKS = 16
 PERIOD_NS = 500.0
 RESET_NS = 300.0
 COMMON_MODE = 0.5
-# ngspice settings, in the order tried: (method, largest step in ns, reltol).
+# ngspice settings, in the order tried: (method, largest step in ns, reltol, rshunt).
 # A run that stops with a timestep too small goes on to the next. Every attempt
-# keeps reltol at 1e-3, where the decisions were found right.
-ATTEMPTS = [("gear", 50.0, 1e-3), ("trap", 50.0, 1e-3), ("gear", 25.0, 1e-3)]
+# keeps reltol at 1e-3, where the decisions were found right. An ff_cold stop
+# that held under rshunt 1e12 and 1e13 ran through under 1e11, which leaks a
+# held vx by under 0.1 mV over a search.
+ATTEMPTS = [("gear", 50.0, 1e-3, 1e12), ("trap", 50.0, 1e-3, 1e12), ("gear", 50.0, 1e-3, 1e11),
+            ("trap", 50.0, 1e-3, 1e11), ("gear", 25.0, 1e-3, 1e12)]
 VDIFF_MV = [-500.0 + 1000.0 * i / (CONVERSIONS - 1) for i in range(CONVERSIONS)]
 CODES_FILE = "sar_ramp_k.txt"
 VVP = "build/rtl/sar_ramp_top.vvp"
@@ -72,7 +76,7 @@ def input_pwl(sign):
 
 
 def deck(header, netlist, root, attempt=ATTEMPTS[0]):
-    method, max_step_ns, reltol = attempt
+    method, max_step_ns, reltol, rshunt = attempt
     # sar_core sits above the bench's cells and refgen is not one of them, so both come from
     # their schematics unless the netlist brings them
     cells = pathlib.Path(netlist).read_text().lower()
@@ -84,7 +88,7 @@ def deck(header, netlist, root, attempt=ATTEMPTS[0]):
 .include {header}
 .include {netlist}
 {includes}.include {root / BRIDGE}
-.option method={method} reltol={reltol:g} rshunt=1e12
+.option method={method} reltol={reltol:g} rshunt={rshunt:g}
 
 * supply, and vref through its pin and route into the reference string
 vdda vdda 0 {{vdd}}
@@ -107,7 +111,7 @@ xlogic cmp clk rst_n track half sen up0 up1 up2 up3 up4 up5 up6 up7
 
 xcore inp inn vref vcm clk track half sen up0 up1 up2 up3 up4 up5 up6 up7
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 cmp vdda 0 sar_core
-
+{coreloads.lines("xcore", cells)}
 .save v(cmp) v(xcore.vx) v(xcore.vr)
 .control
 tran 1n {stop_ns:.1f}n 0 {max_step_ns:g}n

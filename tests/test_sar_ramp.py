@@ -84,16 +84,16 @@ def test_mismatched_lengths_fail():
 
 
 def test_every_attempt_keeps_reltol_1e3_or_tighter():
-    for method, max_step_ns, reltol in sar_ramp.ATTEMPTS:
+    for method, max_step_ns, reltol, rshunt in sar_ramp.ATTEMPTS:
         text = sar_ramp.deck("header.spice", "/dev/null", pathlib.Path("/r"),
-                             (method, max_step_ns, reltol))
-        assert f".option method={method} reltol={reltol:g} rshunt=1e12" in text
-        assert method in ("gear", "trap") and reltol <= 1e-3
+                             (method, max_step_ns, reltol, rshunt))
+        assert f".option method={method} reltol={reltol:g} rshunt={rshunt:g}\n" in text
+        assert method in ("gear", "trap") and reltol <= 1e-3 and rshunt >= 1e11
         assert f" 0 {max_step_ns:g}n\n" in text
 
 
 def test_first_attempt_is_the_plain_deck():
-    assert sar_ramp.ATTEMPTS[0] == ("gear", 50.0, 1e-3)
+    assert sar_ramp.ATTEMPTS[0] == ("gear", 50.0, 1e-3, 1e12)
     assert len(set(sar_ramp.ATTEMPTS)) == len(sar_ramp.ATTEMPTS)
 
 
