@@ -102,9 +102,11 @@ vinn inn_src 0 pwl({input_pwl(-1)})
 rinp inp_src inp 20k
 rinn inn_src inn 20k
 
-* clock and reset, first rising edge one period after reset
-vclk clk 0 pulse(0 {{vdd}} {RESET_NS + PERIOD_NS - 0.5:.1f}n 1n 1n {half_period - 1:.1f}n {PERIOD_NS:.1f}n)
-vrst rst_n 0 pwl(0 0 {RESET_NS - 10:.1f}n 0 {RESET_NS:.1f}n {{vdd}})
+* clock and reset through their drivers' 100 Ohm, first rising edge one period after reset
+vclk clk_src 0 pulse(0 {{vdd}} {RESET_NS + PERIOD_NS - 0.5:.1f}n 1n 1n {half_period - 1:.1f}n {PERIOD_NS:.1f}n)
+rclk clk_src clk 100
+vrst rst_src 0 pwl(0 0 {RESET_NS - 10:.1f}n 0 {RESET_NS:.1f}n {{vdd}})
+rrst rst_src rst_n 100
 
 xlogic cmp clk rst_n track half sen up0 up1 up2 up3 up4 up5 up6 up7
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 vdda 0 sar_ramp_top vvp="{root / VVP}"

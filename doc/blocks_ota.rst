@@ -110,7 +110,7 @@ the lowest of the nine gains (zero output and both swings at each common mode),
 and ``ugbw_mhz`` and ``pm_deg`` are the lowest of the three cases.
 
 ota2_ac cuts the second integrator's loop at the amplifier gates. The returned
-nodes carry Ci2 (200 fF), C21 (100 fF) and C22 (12.5 fF), and a second ota2,
+nodes carry Ci2 (200 fF), C21 (105 fF) and C22 (12.5 fF), and a second ota2,
 whose outputs are held still, stands in for the gate load. The phase margin is
 read from that loop gain. Its phases have 0.5 ns edges. ota1_offset closes a
 differential unity-gain loop around vcmi with the bench's controlled sources

@@ -220,6 +220,17 @@ that fails would carry the clock across the adc_bridge threshold (about
 delay) sit at the same times whatever the grid. The cause inside ngspice is still
 not located, so the benches keep their attempt lists.
 
+**Ideal clock source on the bridge.** The ramp testbench drove ``clk`` and
+``rst_n`` straight from ideal sources, where the converter testbench has
+100 Ohm behind each, and the ramp's stops fall on the third time step after a
+corner of that clock pulse, where ``clk`` feeds both the adc_bridge and the
+core's clock gate. With 100 Ohm behind the clock and the reset, as their
+drivers give, the ff_cold sample 8 piece ran through to 6 us where every other
+change of the circuit near the stop had left it stopping at 5.7998 us. The
+testbench now feeds both through 100 Ohm. In the first CI run of the five
+settings, before this change, three of the eight tt samples had stopped on
+their first setting.
+
 **Reference string in the ramp testbench.** The testbench fed vcm through
 10 kOhm and vref straight from its pin, both stiffer than refgen, whose vcm
 tap has 25 kOhm behind it. The testbench now instantiates refgen, with vref
@@ -272,6 +283,66 @@ NWell of a row is now at most 2.95 um tall, so fingers are at most 2.2 um wide.
 **Latch-up spacing.** A run of ten PMOS with one tap placed P+ active more
 than 20 um from its tie (LU.a). Every run of seven devices now starts with a
 tap.
+
+Crossed corners
+---------------
+
+``make crossed`` runs each block's shortest bench once at four crossings of
+the specification's ranges, outside CI: ss at 1.32 V and -40 C (ss_cold_high),
+ff at 1.08 V and 125 C (ff_hot_low), and the passives at the opposite extreme
+from the transistors (ss_hot_bcs is ss at 1.08 V and 125 C with bcs passives,
+ff_cold_wcs is ff at 1.32 V and -40 C with wcs passives). The ramp and one
+converter frame then run at ff_hot_low, where the first amplifier's gain and
+the common-mode error came out worst. The figures below are from that run, on
+the schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold_high
+     - ff_hot_low
+     - ss_hot_bcs
+     - ff_cold_wcs
+   * - ota1 gain, worst of nine cases (dB)
+     - 68.6
+     - 60.6
+     - 61.7
+     - 69.7
+   * - ota1 UGBW (MHz)
+     - 49.9
+     - 34.3
+     - 33.5
+     - 50.5
+   * - ota1 phase margin (deg)
+     - 69.2
+     - 67.4
+     - 68.7
+     - 67.8
+   * - ota2 loop phase margin (deg)
+     - 81.7
+     - 81.3
+     - no value
+     - 81.7
+   * - cm_start (mV)
+     - 6.2
+     - 14.4
+     - 8.6
+     - 7.8
+   * - loop comparator decision (ns), errors
+     - 0.83, 0
+     - 0.78, 0
+     - 1.23, 0
+     - 0.54, 0
+
+At ff_hot_low the ramp gave 42.3 mV in mismatch samples 1 and 2 (493 s of
+CPU each), and convert_edge gave an error of +0.404 LSB12 at 71.25 uW (2309 s
+of CPU). Every row holds at every crossing where a figure came out. At
+ss_hot_bcs the transient of ota2_ac that settles the switched-capacitor
+common-mode loop before the AC analysis stopped with a timestep too small at
+4.747 us (node ``xdut.cmc``), and again at 0.495 us with a 1.5 ns step limit,
+so that crossing gives no phase margin. It is listed in ``signoff/pending`` as
+``crossed_ota2_ac``. No block was changed for the crossings.
 
 Sequencer
 ---------
