@@ -130,6 +130,20 @@ ota2_ac stopped at ff_cold on a p1 edge at ``ibdut`` with 0.3 ns phase edges,
 and also with a 1 ns step limit, gmin of 1e-15 or itl4 of 50. Its phases now
 have 0.5 ns edges.
 
+**Amplifier rework withdrawn.** The rework above (wider sinks and cascodes,
+the retuned bias chain, the refresh capacitors opened on their ``cmc`` side
+first through inverters inside each amplifier, and the legal ota2 switches)
+met ota1_ac, ota2_ac, cm_start and ota1_offset at every corner. In the first
+whole CI run with it (commit 8d8cd93), convert_edge at ss_cold read code 2416
+for 32.25 mV (ideal 2114), an error of +18.9 LSB12 (k = 1, fine -1252), where
+the landed amplifiers gave +0.279 LSB12. At tt (21.3 mV and 446.6 mV) and at
+ss_hot the rework gave +0.005, -0.024 and +0.091 LSB12. The cause was not
+found in the time left, and a frame takes 40 min of CPU, so ota1, ota2, their
+benches and cm_start went back to the landed design. The three repairs stand
+in ``signoff/pending`` as open rows, and the rework is kept in the history of
+the project for the next attempt. The same CI run also stopped three of the
+seven frames on their first ngspice setting and one of them on its second.
+
 Coarse stage
 ------------
 
@@ -294,7 +308,9 @@ from the transistors (ss_hot_bcs is ss at 1.08 V and 125 C with bcs passives,
 ff_cold_wcs is ff at 1.32 V and -40 C with wcs passives). The ramp and one
 converter frame then run at ff_hot_low, where the first amplifier's gain and
 the common-mode error came out worst. The figures below are from that run, on
-the schematic with estimated wire loads.
+the schematic with estimated wire loads. It ran on the amplifier rework that
+was later withdrawn (Integrator amplifiers), so the crossings must be run again
+on the landed amplifiers.
 
 .. list-table::
    :header-rows: 1

@@ -140,6 +140,8 @@ Findings
        the larger switch charge moves the output common mode no further. Every
        sg13_lv instance of the netlists and benches is checked for
        w/ng >= 0.15 um and l >= 0.13 um, with the parameters passed to it.
+       Built, then withdrawn with the rework of D2 and D3 (design notes,
+       amplifier rework withdrawn); the check lists ota2_switch as a miss.
      - tests/test_device_sizes.py; ota2_ac and cm_start at every corner
    * - D2
      - At ss_hot and vcmi - 75 mV the ota1 gain held 60 dB only within
@@ -154,7 +156,8 @@ Findings
        cases. The sinks, NMOS cascodes and PMOS cascodes were widened into
        weak inversion and the bias chain moved the fold node to 0.33 V and
        the cascode tops to 0.87 V at ss_hot (61.7 dB at +-215 mV). ota2 is
-       scaled alike.
+       scaled alike. Built, then withdrawn because convert_edge at ss_cold
+       read +18.9 LSB12 with it; open in signoff/pending.
      - ota1_ac at every corner at three input common modes; ota1_offset
        (30 samples at tt); ota2_ac at every corner
    * - D3
@@ -168,7 +171,8 @@ Findings
      - cm_start runs dsm_stage1 and dsm_stage2 with refgen, bias and phases.
        In both amplifiers each refresh capacitor opens on its ``cmc`` side
        first, and the output-side gates and the NMOS dummies are driven
-       from inverters inside the amplifier (8.0 mV worst, at tt).
+       from inverters inside the amplifier (8.0 mV worst, at tt). Built,
+       then withdrawn with D2; open in signoff/pending.
      - cm_start at every corner, 0.45 V input common mode and k = 1
    * - D4
      - C22 was a 2.04 um square a half and C21 one 8.16 um square, so with
