@@ -37,9 +37,14 @@ are built from the same 5.77 um unit, so their ratio holds.
 of C22 one 2.04 um square (6.57 fF), so C22/C21 came out 3.9% above the 1/16 of
 the areas. The CoI weight of those ratios is 6098.6 counts a full scale against
 the 6103.93 in the sequencer, an error of 0.45 LSB13 at every coarse
-transition. C21 is now sixteen 2.04 um units a side (105.1 fF), so both
-ratios are whole numbers of one unit and hold at every capacitor corner. The
-capacitances are from an ngspice AC check of the kit's cap_cmim at tt.
+transition. C21 was built as sixteen 2.04 um units a side (105.1 fF), so that
+both ratios are whole units. With it, convert_edge at ss_cold read code 2416
+for 32.25 mV (ideal 2114), an error of +18.9 LSB12 (k = 1, fine -1252), on the
+landed amplifiers as on the reworked ones (signoff sim at commit 978c913),
+while tt gave +0.005, -0.024 and -0.096 LSB12. No time was left to find why a
+4% larger C21 moves that frame, so C21 went back to the 8.16 um square and the
+repair stands open in ``signoff/pending``. The capacitances are from an ngspice
+AC check of the kit's cap_cmim at tt.
 
 Simulation time
 ---------------
@@ -137,11 +142,12 @@ met ota1_ac, ota2_ac, cm_start and ota1_offset at every corner. In the first
 whole CI run with it (commit 8d8cd93), convert_edge at ss_cold read code 2416
 for 32.25 mV (ideal 2114), an error of +18.9 LSB12 (k = 1, fine -1252), where
 the landed amplifiers gave +0.279 LSB12. At tt (21.3 mV and 446.6 mV) and at
-ss_hot the rework gave +0.005, -0.024 and +0.091 LSB12. The cause was not
-found in the time left, and a frame takes 40 min of CPU, so ota1, ota2, their
-benches and cm_start went back to the landed design. The three repairs stand
-in ``signoff/pending`` as open rows, and the rework is kept in the history of
-the project for the next attempt. The same CI run also stopped three of the
+ss_hot the rework gave +0.005, -0.024 and +0.091 LSB12. ota1, ota2, their
+benches and cm_start went back to the landed design. The landed amplifiers
+then gave the same code at ss_cold, so the error came with C21 (Fine stage)
+and not with the rework. There was no time left to put the rework back and
+run its frames again. The three repairs stand in ``signoff/pending`` as open
+rows, and the rework is at commit 8d8cd93 in the project's history. The same CI run also stopped three of the
 seven frames on their first ngspice setting and one of them on its second.
 
 Coarse stage
@@ -241,9 +247,14 @@ corner of that clock pulse, where ``clk`` feeds both the adc_bridge and the
 core's clock gate. With 100 Ohm behind the clock and the reset, as their
 drivers give, the ff_cold sample 8 piece ran through to 6 us where every other
 change of the circuit near the stop had left it stopping at 5.7998 us. The
-testbench now feeds both through 100 Ohm. In the first CI run of the five
-settings, before this change, three of the eight tt samples had stopped on
-their first setting.
+testbench now feeds both through 100 Ohm. It is not the cure: in the CI run
+of commit 8d8cd93, six of the 32 runs still stopped on their first setting
+(tt samples 2 and 5, ss_cold sample 3, ff_cold samples 1, 2 and 8), each at a
+clock corner, and ff_cold sample 8 ran through only on its third (gear at
+rshunt 1e11). Every run gave a value. The converter frame of -387.1 mV at tt in
+that run (on the amplifier rework, since withdrawn), which stopped at 16.26 us on
+its first setting, ran past that point with rshunt
+1e11 and nothing else changed.
 
 **Reference string in the ramp testbench.** The testbench fed vcm through
 10 kOhm and vref straight from its pin, both stiffer than refgen, whose vcm

@@ -140,8 +140,9 @@ Findings
        the larger switch charge moves the output common mode no further. Every
        sg13_lv instance of the netlists and benches is checked for
        w/ng >= 0.15 um and l >= 0.13 um, with the parameters passed to it.
-       Built, then withdrawn with the rework of D2 and D3 (design notes,
-       amplifier rework withdrawn); the check lists ota2_switch as a miss.
+       Built, then withdrawn with the rework of D2 and D3 while an ss_cold
+       frame error was traced to C21 (D4); the check lists ota2_switch as a
+       miss.
      - tests/test_device_sizes.py; ota2_ac and cm_start at every corner
    * - D2
      - At ss_hot and vcmi - 75 mV the ota1 gain held 60 dB only within
@@ -156,8 +157,9 @@ Findings
        cases. The sinks, NMOS cascodes and PMOS cascodes were widened into
        weak inversion and the bias chain moved the fold node to 0.33 V and
        the cascode tops to 0.87 V at ss_hot (61.7 dB at +-215 mV). ota2 is
-       scaled alike. Built, then withdrawn because convert_edge at ss_cold
-       read +18.9 LSB12 with it; open in signoff/pending.
+       scaled alike. Built, then withdrawn while convert_edge at ss_cold
+       read +18.9 LSB12, which C21 (D4) and not this rework caused; open in
+       signoff/pending.
      - ota1_ac at every corner at three input common modes; ota1_offset
        (30 samples at tt); ota2_ac at every corner
    * - D3
@@ -181,6 +183,8 @@ Findings
        against the 6103.93 in the sequencer (0.45 LSB13 at every coarse
        transition).
      - minor
-     - C21 is sixteen 2.04 um units a side, so C22/C21 and C12/C11 are both
-       ratios of whole units and the generated weight holds.
+     - C21 as sixteen 2.04 um units a side, so that C22/C21 and C12/C11
+       are both ratios of whole units. Built, then withdrawn because
+       convert_edge at ss_cold read +18.9 LSB12 with it; open in
+       signoff/pending.
      - codes_dc and codes_edge; ota2_ac and cm_start load the stage as built

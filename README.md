@@ -23,24 +23,45 @@ clocks. A SystemVerilog sequencer runs the frame and decimates the bitstream.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit dcaea18 (`signoff run
-signoff/rakezoom.toml`, verdict SIGNOFF OPEN). Every figure is from the schematic:
-transistors of the kit with estimated wire loads, no layout extracted. The
-model is not built yet. Each figure is the worst over the corners named.
+Every figure below is from the schematic (transistors of the kit with
+estimated wire loads) unless it says extracted. The model is not built yet.
+Each figure is the worst over the corners named. The runs are:
 
-| row | limit | figure | where |
-|---|---|---|---|
-| codes_dc | within +-4 LSB12 | -0.182 LSB12 (code 1393 for 21.3 mV); +0.062 at -387.1 mV, -0.024 at 446.6 mV | tt |
-| codes_edge | within +-4 LSB12 | +0.279 LSB12 at ss_cold and ss_hot (code 2118 for 32.25 mV); +0.091 at tt and ff_cold | 32.25 mV at 0.45 V common mode, k = 1; tt, ss_hot, ss_cold, ff_cold |
-| power | at most 300 uW | 75.76 uW (vref adds 11 uW) | tt, each DC input |
-| coarse_residue | at most 125 mV | 44.4 mV (ss_cold sample 1), over 30 of 32 runs; open: ff_cold samples 2 and 8 stop in ngspice | 32-step ramp, 8 mismatch samples at each of tt, ss_hot, ss_cold, ff_cold |
-| ota1_gain | at least 60 dB | 61.9 dB | ss_hot, input common mode 0.225 V (vcmi - 75 mV) |
-| ota1_ugbw | at least 25 MHz | 34.0 MHz | ss_hot |
-| ota1_pm | at least 60 deg | 66.8 deg | ff_cold |
-| ota1_offset | within +-6 mV | -3.0 mV (mean - 3 sigma; mean + 3 sigma is +2.1 mV), 30 samples | tt |
-| ota2_pm | at least 60 deg | 79.9 deg | ff_cold |
-| cm_start | at most 25 mV | 10.5 mV | ss_cold, 16 clocks after power-up |
-| seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | Icarus |
+- CI run A: `.ci/run` on a clean clone of commit 8d8cd93, stopped by hand
+  after the ramp and the amplifier benches, because its converter frames showed
+  the amplifier rework at fault (below). The ramp bench and the coarse core
+  have not changed since.
+- Runs B: `signoff sim` of ota1_ac, ota2_ac and cm_start at every corner on
+  the amplifiers of this commit.
+- CI run C: the `.ci/run` of commit dcaea18, whose converter circuit and
+  amplifiers are those of this commit. The benches now add the coarse core's
+  wire loads by name, with the values its schematic carried then.
+
+| row | limit | figure | where | run |
+|---|---|---|---|---|
+| codes_dc | within +-4 LSB12 | -0.182 LSB12 (code 1393 for 21.3 mV); +0.062 at -387.1 mV, -0.024 at 446.6 mV | tt | C |
+| codes_edge | within +-4 LSB12 | +0.279 LSB12 at ss_cold and ss_hot (code 2118 for 32.25 mV); +0.091 at tt and ff_cold | 32.25 mV at 0.45 V common mode, k = 1; tt, ss_hot, ss_cold, ff_cold | C |
+| power | at most 300 uW | 75.76 uW (vref adds 11 uW) | tt, each DC input | C |
+| coarse_residue | at most 125 mV | 64.5 mV (ss_hot sample 2); every other run 34.3 to 44.4 mV; all 32 runs gave a value | 32-step ramp, 8 mismatch samples at each of tt, ss_hot, ss_cold, ff_cold | A |
+| ota1_gain | at least 60 dB | 61.9 dB | ss_hot, input common mode 0.225 V (vcmi - 75 mV) | B |
+| ota1_ugbw | at least 25 MHz | 34.0 MHz | ss_hot | B |
+| ota1_pm | at least 60 deg | 66.8 deg | ff_cold | B |
+| ota1_offset | within +-6 mV | -3.0 mV (mean - 3 sigma), 30 samples | tt | C |
+| ota2_pm | at least 60 deg | 79.9 deg | ff_cold | B |
+| cm_start | at most 25 mV | 10.5 mV | ss_cold, 16 clocks after power-up | B |
+| seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | Icarus | A |
+
+The drawn coarse core (signoff/sar_core.toml, kind analog) is clean in the
+kit's KLayout DRC and matches in LVS. Its extracted netlist gives an end-level
+error of -2.01 mV at tt, -2.56 mV at ss_cold and -1.60 mV at ff_cold (the row
+end_level, within +-4 mV), and its area is 16201 um2 (133.4 um x 121.4 um,
+the stretch row core_area). On the extracted core the ramp gave 42.3 and
+40.3 mV at tt, mismatch samples 1 and 2. coarse_residue is judged on the
+schematic in CI, because 32 extracted ramp runs do not fit in CI's time
+(signoff/pending). The planted fault in the layout (one unit's bottom plate
+on its neighbour's switch) is caught by LVS.
+
+![coarse core layout](doc/sar_core_layout.png)
 
 ota1 is judged at three input common modes, vcmi and vcmi +- 75 mV, because
 the C11 levels move the first integrator's virtual ground with the input common
@@ -49,56 +70,60 @@ the same reason.
 
 Not met or not built, and listed in `signoff/pending`: snr and inl (model),
 model_agrees_dc and model_agrees_edge (model), the sequencer's flow rows, the
-drawn coarse core (coarse_residue is judged here on the schematic, and stays
-open while two ff_cold ramp runs stop in ngspice), the datasheet, two of the
-four planted faults, the converter deck's time and the CI time (below). CI
-prints the list.
+coarse residue on the extracted core, the datasheet, the planted fault that
+moves a model figure, the three amplifier repairs and the C21 unit that were withdrawn, the
+converter deck's time and the CI time (below). CI prints the list.
 
 ### CPU time
 
-From the logs of the same run: `cpu_s`, printed by the command benches, is the
-CPU time of their ngspice runs; for the deck benches the wall time of each run
-is given. Most of the run had all eight cores busy.
+`cpu_s`, printed by the command benches, is the CPU time of their ngspice runs,
+with most of the eight cores busy.
 
-| bench | runs | CPU a run | note |
+| bench | runs | CPU a run | run |
 |---|---|---|---|
-| sar_ramp | 32 | 437 to 518 s for one attempt; 516 to 1068 s where a second or third ran | 10 runs stopped with a timestep too small and ran again; 2 gave no value |
-| convert | 3 | 2197 to 2221 s | tt, one frame each |
-| convert_edge | 4 | 2155 to 2374 s; ss_hot 3397 s over two attempts | one frame each |
-| ota1_ac, ota2_ac, cm_start | 4 each | under 32 s of wall time each | |
-| ota1_offset | 30 | under 8 s of wall time each | tt |
-| seq_bench, seq_reset | 1 each | seconds (Icarus) | |
+| sar_ramp | 32 | 431 to 536 s on the first setting (26 runs); 488 to 841 s over two settings (5 runs), 1291 s over three (ff_cold sample 8) | A |
+| sar_ramp on the extracted core | 2 | 676 and 653 s | tt, by hand |
+| convert | 3 | 2197 to 2221 s (C); 2617 to 2621 s with C21 of sixteen units (B) | |
+| convert_edge | 4 | 2155 to 2374 s, 3397 s over two settings at ss_hot (C); 2603 to 2616 s with C21 of sixteen units (B) | |
+| ota1_ac, ota2_ac, cm_start | 4 each | under a minute each | B |
 
-`.ci/run` took 96 min on 8 cores, against the 45 min aimed at. Power-up and
-one frame of the whole-converter deck took 2197 to 2221 s of CPU at tt in this
-run (one thread each, the other cores busy), so power-up and two frames need
-about 70 min on one core against the 12 min aimed at. The benches convert one
-frame each, and both misses stand in `signoff/pending` (doc/design_notes.rst,
-Converter).
+`.ci/run` took 96 min on 8 cores in run C, against the 45 min aimed at, and
+the ramp alone took about 36 min of run A. Power-up and one frame take 2200
+to 2600 s of CPU at tt, against the 1200 s aimed at, and one ramp run 431 to
+536 s at its first setting, against 250 s. Both misses stand in
+`signoff/pending` (doc/design_notes.rst, Simulation time). C21 built from the
+C22 unit gave +18.9 LSB12 in convert_edge at ss_cold, so it was withdrawn and
+stands open there too.
 
 ## Using it
 
 The project needs the `signoff` command, which judges every row: only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed is on the pending list. The machine must also have ngspice 45 with
-d_cosim and Icarus's ivlng, Icarus Verilog, Yosys and the IHP SG13G2 PDK under
-`PDK_ROOT`.
+d_cosim and Icarus's ivlng, Icarus Verilog, Yosys, KLayout and the IHP SG13G2
+PDK under `PDK_ROOT`.
 
 | command | what it does |
 |---|---|
 | `make convert` | one conversion of 21.3 mV at typical on transistors, printing the code (`VIN_MV=` to change it) |
-| `make test` | unit tests, the sequencer benches and `signoff run` on every configuration, then the pending list |
+| `make test` | unit tests, the sequencer benches, `signoff run` on signoff/sar_core.toml and signoff/rakezoom.toml, then the pending list |
 | `make sim BENCH=ota1_ac CORNER=ss_cold` | one bench at one corner |
+| `make layout` | the coarse core's GDS from layout/sar_core.py (`make layout-picture` redraws doc/sar_core_layout.png) |
+| `make crossed` | each block's shortest bench at the four crossed corners of corners/crossed.toml, then the ramp and one frame at the worst of them; not part of CI |
 | `make rtl` | the sequencer and search compiled for d_cosim |
 
 Both `make convert` and `make test` install what they need from PyPI
 (numpy, pytest) and check that the tools are present. `.ci/run` runs
-`make test`.
+`make test` and prints its wall time and the CPU time of all it ran.
 
 ## Documents
 
 - doc/blocks.rst: the conversion frame, the search, the level pattern and the
   ports of every block
+- doc/blocks_sar.rst and doc/blocks_ota.rst: the coarse stage with its layout,
+  and the integrator amplifiers
 - doc/sequencer.rst: the sequencer
-- doc/design_review.rst: the review of the plan and what covers each finding
-- doc/design_notes.rst: design failures met while building, with cause and fix
+- doc/design_review.rst: the review of the plan and of the built design, and
+  what covers each finding
+- doc/design_notes.rst: design failures met while building, with cause and
+  fix, the simulation-time work and the crossed corners
