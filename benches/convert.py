@@ -111,14 +111,12 @@ def deck(header, netlist, root, frames, vvp, attempt=ATTEMPTS[0]):
     method, step_ns, reltol = attempt
     stop_ns = frame_start_ns(len(frames)) + CODE_CLOCKS * PERIOD_NS
     bits = lambda name, count: " ".join(f"{name}{i}" for i in range(count))
-    listed = pathlib.Path(netlist).read_text().lower()
-    includes = "\n".join(f".include {root / 'spice' / (level + '.spice')}" for level in LEVELS
-                         if f".subckt {level} " not in listed)
+    listed = pathlib.Path(netlist).read_text()
+    includes = spicerun.level_includes(root, listed, LEVELS)
     return f"""convert: whole converter with the sequencer in d_cosim
 .include {header}
 .include {netlist}
-{includes}
-.include {root / BRIDGE}
+{includes}.include {root / BRIDGE}
 .option method={method} reltol={reltol:g} rshunt=1e12
 
 * supplies, reference and bias from the testbench

@@ -27,7 +27,7 @@ VDIFF_MV = [-500.0 + 1000.0 * i / (CONVERSIONS - 1) for i in range(CONVERSIONS)]
 CODES_FILE = "sar_ramp_k.txt"
 VVP = "build/rtl/sar_ramp_top.vvp"
 BRIDGE = "benches/cosim/sar_ramp_top.spice"
-LEVELS = {"sar_core": "spice/sar_core.spice", "refgen": "spice/refgen.spice"}
+LEVELS = ["sar_core", "refgen"]
 
 
 class RampError(Exception):
@@ -79,9 +79,8 @@ def deck(header, netlist, root, attempt=ATTEMPTS[0]):
     method, max_step_ns, reltol, rshunt = attempt
     # sar_core sits above the bench's cells and refgen is not one of them, so both come from
     # their schematics unless the netlist brings them
-    cells = pathlib.Path(netlist).read_text().lower()
-    includes = "".join(f".include {root / path}\n" for name, path in LEVELS.items()
-                       if f".subckt {name} " not in cells)
+    cells = pathlib.Path(netlist).read_text()
+    includes = spicerun.level_includes(root, cells, LEVELS)
     stop_ns = RESET_NS + PERIOD_NS * (CLOCKS * CONVERSIONS + 1)
     half_period = PERIOD_NS / 2
     return f"""sar_ramp: coarse residue over a ramp

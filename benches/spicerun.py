@@ -50,6 +50,13 @@ def run(folder, name, deck, attempts):
     raise SpiceError(f"{name}: no attempts given")
 
 
+def level_includes(root, netlist_text, levels):
+    """.include lines for the schematic levels (spice/NAME.spice) that the netlist does not define."""
+    listed = netlist_text.lower()
+    return "".join(f".include {root / 'spice' / (level + '.spice')}\n" for level in levels
+                   if f".subckt {level} " not in listed)
+
+
 def print_cpu():
     """Print cpu_s, the user and system CPU time of the child processes so far."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -91,3 +91,9 @@ def test_cpu_line(capsys):
     spicerun.print_cpu()
     name, value = capsys.readouterr().out.split(" = ")
     assert name == "cpu_s" and int(value) >= 0
+
+
+def test_level_includes_skips_levels_the_netlist_defines():
+    text = spicerun.level_includes(pathlib.Path("/r"), ".SUBCKT sar_core a\n.ends\n", ["sar_core", "refgen"])
+    assert text == ".include /r/spice/refgen.spice\n"
+    assert spicerun.level_includes(pathlib.Path("/r"), "", ["a", "b"]).count(".include") == 2
