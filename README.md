@@ -31,8 +31,9 @@ Each figure is the worst over the corners named. The runs are:
   after the ramp and the amplifier benches, because its converter frames showed
   the amplifier rework at fault (below). The ramp bench and the coarse core
   have not changed since.
-- Runs B: `signoff sim` of ota1_ac, ota2_ac and cm_start at every corner on
-  the amplifiers of this commit.
+- Runs B: `signoff sim` at commit 978c913 of ota1_ac, ota2_ac and cm_start at
+  every corner on the amplifiers of this commit, and of convert and
+  convert_edge with C21 built from sixteen units (since withdrawn).
 - CI run C: the `.ci/run` of commit dcaea18, whose converter circuit and
   amplifiers are those of this commit. The benches now add the coarse core's
   wire loads by name, with the values its schematic carried then.
