@@ -2,11 +2,26 @@
 
 .subckt loop_comparator inp inn clk en vset v vdda vssa
 
-* clock gate: clk and en
-xmg1 enb en vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-xmg2 enb en vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+* clock inverter
 xmg3 clkb clk vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xmg4 clkb clk vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+
+* en latched while clk is low, so an en edge that meets a late falling clk
+* cannot pass a runt clock to the latch
+xml1 la en vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+xml2 enb clk la vdda sg13_lv_pmos w=0.6u l=0.13u
+xml3 enb clkb lb vssa sg13_lv_nmos w=0.3u l=0.13u
+xml4 lb en vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xml5 enl enb vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+xml6 enl enb vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+
+* keeper while clk is high, weak
+xmk1 ka enl vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xmk2 enb clkb ka vdda sg13_lv_pmos w=0.3u l=0.13u
+xmk3 enb clk kb vssa sg13_lv_nmos w=0.15u l=0.13u
+xmk4 kb enl vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+
+* clock gate: clk and latched en
 xmg5 ng enb vdda vdda sg13_lv_pmos w=1.2u l=0.13u
 xmg6 ck clkb ng vdda sg13_lv_pmos w=1.2u l=0.13u
 xmg7 ck enb vssa vssa sg13_lv_nmos w=0.5u l=0.13u
