@@ -1,77 +1,76 @@
-ota1 and ota2 integrators from power-up
+integrator common mode from power-up, both modulator stages
 
-* vdda ramps from 0 in 1 us with the phases clocked from the start, and every node
-* starts at 0 V (uic). The reset switches across ci1 and ci2 are closed for the
-* first 8 clocks. The output common mode of both amplifiers is written out and
-* judged over the clock that ends 16 clocks after the supply is up.
+* vdda ramps from 0 in 1 us with the clock running from the start, and every node
+* starts at 0 V (uic). The stages are held in reset until 4 us, then sample an
+* input at 0.45 V common mode with the levels of k = 1 and a fixed loop pattern.
+* The output common mode of both amplifiers, against the vocm that refgen makes,
+* is judged over the clock that ends 16 clocks after the supply is up.
 
-.option method=gear reltol=1e-4 abstol=1e-11
-.param vocm=0.6 vcmi=0.3 vlevel=0.5
+.include spice/dsm_stage1.spice
+.include spice/dsm_stage2.spice
+.option method=trap reltol=1e-3 trtol=10 rshunt=1e12
+.param vin=0.03225 vcm_in=0.45
 
+* supplies, reference and bias; the reference comes up with the supply, because
+* a full vref on the level switches of an unpowered stage stops the run at ss_cold
+* with a timestep too small
 vdda vdda 0 pwl(0 0 1u {vdd})
 vssa vssa 0 0
-vvocm vocm 0 {vocm}
-vvcmi vcmi 0 {vcmi}
-vlevel level 0 {vlevel}
+vrefs vref_src 0 pwl(0 0 1u {vref})
+rref vref_src vref 10
+ibias vdda ibias 5u
 
-* phases, 2 MHz, and reset
-vp1 p1 0 pulse({vdd} 0 246.7n 0.3n 0.3n 250.6n 500n)
-vp1b p1b 0 pulse(0 {vdd} 246.7n 0.3n 0.3n 250.6n 500n)
-vp2 p2 0 pulse(0 {vdd} 250.3n 0.3n 0.3n 243.7n 500n)
-vp2b p2b 0 pulse({vdd} 0 250.3n 0.3n 0.3n 243.7n 500n)
-vrst rst 0 pwl(0 {vdd} 3.9985u {vdd} 3.9988u 0)
-vrstb rstb 0 pwl(0 0 3.9985u 0 3.9988u {vdd})
+* logic high of the sequencer, which comes up with the supply
+vhigh high 0 pwl(0 0 1u {vdd})
 
-* transmission gate as in the modulator, held side first
-.subckt cm_switch held other on onb vdda vssa
-xn held on other vssa sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xp held onb other vdda sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xnd held onb held vssa sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xpd held on held vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-.ends cm_switch
+* clock with real edges, 2 MHz
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
+rclk clk_src clk 100
 
-* bias from the bench current
-iref vdda ref 5u
-xbias ref ib1 ib2 vdda vssa bias
+* reset and sampling enable change 0.5 ns after the rising edge at 4 us
+vrst rst 0 pwl(0 0 1u {vdd} 4.0005u {vdd} 4.0015u 0)
+vsmp smp 0 pwl(0 0 4.0005u 0 4.0015u {vdd})
 
-* first integrator
-xota1 g1p g1n o1p o1n vocm p1 p1b p2 p2b ib1 vdda vssa ota1
-ci1p o1p g1n 1.6p
-ci1n o1n g1p 1.6p
-xrst1p g1n o1p rst rstb vdda vssa cm_switch
-xrst1n g1p o1n rst rstb vdda vssa cm_switch
-c11p level t1p 0.9p
-c11n level t1n 0.9p
-xs11ap t1p vcmi p1 p1b vdda vssa cm_switch
-xs11an t1n vcmi p1 p1b vdda vssa cm_switch
-xs11bp t1p g1p p2 p2b vdda vssa cm_switch
-xs11bn t1n g1n p2 p2b vdda vssa cm_switch
-cw1p o1p 0 20f
-cw1n o1n 0 20f
+* loop bit, three ones in eight clocks, changing 20 ns into each p1
+vloop v 0 pwl(0 0 4.02u 0 4.021u {vdd} 4.52u {vdd} 4.521u 0 5.52u 0 5.521u {vdd}
++ 6.02u {vdd} 6.021u 0 6.52u 0 6.521u {vdd} 7.02u {vdd} 7.021u 0
++ 8.02u 0 8.021u {vdd} 8.52u {vdd} 8.521u 0 9.52u 0)
 
-* second integrator, with the loop comparator input and wire on each output
-xota2 g2p g2n o2p o2n vocm p1 p1b p2 p2b ib2 vdda vssa ota2
-ci2p o2p g2n 200f
-ci2n o2n g2p 200f
-xrst2p g2n o2p rst rstb vdda vssa cm_switch
-xrst2n g2p o2n rst rstb vdda vssa cm_switch
-c2p level t2p 112.5f
-c2n level t2n 112.5f
-xs2ap t2p vcmi p1 p1b vdda vssa cm_switch
-xs2an t2n vcmi p1 p1b vdda vssa cm_switch
-xs2bp t2p g2p p2 p2b vdda vssa cm_switch
-xs2bn t2n g2n p2 p2b vdda vssa cm_switch
-cw2p o2p 0 30f
-cw2n o2n 0 30f
+* input through the divider's source impedance
+vinp inp_src 0 {vcm_in + vin/2}
+vinn inn_src 0 {vcm_in - vin/2}
+rinp inp_src inp 20k
+rinn inn_src inn 20k
+
+* references, bias and phases
+xref vref vcm vcmi vocm vssa refgen
+xbias ibias iota1 iota2 vdda vssa bias
+xph clk p1 p1b p2 p2b p1e p1eb p2e p2eb vdda vssa phases
+
+* levels of k = 1: lvlp 0x57, lvln 0x55
+xs1 inp inn vref vcmi vocm iota1 p1 p1b p2 p2b p1e p1eb p2e p2eb rst smp
++ high high high vssa high vssa high vssa high vssa high vssa high vssa high vssa
++ v x1p x1n vdda vssa dsm_stage1
+xs2 x1p x1n vref vcmi vocm iota2 p1 p1b p2 p2b p1e p1eb p2e p2eb rst v x2p x2n vdda vssa dsm_stage2
+
+* loop comparator input and wires between the stages
+cwx1p x1p vssa 20f
+cwx1n x1n vssa 20f
+cwx2p x2p vssa 10f
+cwx2n x2n vssa 10f
+ccmpp x2p vssa 10f
+ccmpn x2n vssa 10f
 
 .control
-save o1p o1n o2p o2n vocm
-tran 2n 9.2u 0 5n uic
+save x1p x1n x2p x2n vocm
+tran 25n 9.2u 0 25n uic
 set wr_singlescale
 set wr_vecnames
-let cm1 = (v(o1p) + v(o1n))/2 - v(vocm)
-let cm2 = (v(o2p) + v(o2n))/2 - v(vocm)
-wrdata cm_start.dat cm1 cm2
+let cm1 = (v(x1p) + v(x1n))/2 - v(vocm)
+let cm2 = (v(x2p) + v(x2n))/2 - v(vocm)
+let x1 = v(x1p) - v(x1n)
+let x2 = v(x2p) - v(x2n)
+wrdata cm_start.dat cm1 cm2 x1 x2
 .endc
 
 .end

@@ -8,7 +8,10 @@ ota2 loop gain as the second integrator in its integrating phase
 * returned nodes sit at vcmi through 1 GH, which resonates with their capacitors
 * near 9 Hz, so the sweep starts at 100 Hz.
 
-.option method=gear reltol=1e-4 abstol=1e-11
+* trap: gear stopped with a timestep too small on the falling p1 edge at ss
+* with bcs passives (2 ns step limit) and at ss_cold (1 ns); trap gave the same
+* cmfb hold to 0.03 mV where both ran
+.option method=trap reltol=1e-4 abstol=1e-11
 .param vocm=0.6 vcmi=0.3
 
 vdda vdda 0 {vdd}
@@ -16,11 +19,12 @@ vssa vssa 0 0
 vvocm vocm 0 {vocm}
 vvcmi vcmi 0 {vcmi}
 
-* phases, 2 MHz, p1 high at dc
-vp1 p1 0 pulse({vdd} 0 246.7n 0.3n 0.3n 250.6n 500n)
-vp1b p1b 0 pulse(0 {vdd} 246.7n 0.3n 0.3n 250.6n 500n)
-vp2 p2 0 pulse(0 {vdd} 250.3n 0.3n 0.3n 243.7n 500n)
-vp2b p2b 0 pulse({vdd} 0 250.3n 0.3n 0.3n 243.7n 500n)
+* phases, 2 MHz, p1 high at dc; 0.3 ns edges stopped the ff_cold run with a
+* timestep too small on a p1 edge
+vp1 p1 0 pulse({vdd} 0 246.7n 0.5n 0.5n 250.4n 500n)
+vp1b p1b 0 pulse(0 {vdd} 246.7n 0.5n 0.5n 250.4n 500n)
+vp2 p2 0 pulse(0 {vdd} 250.3n 0.5n 0.5n 243.5n 500n)
+vp2b p2b 0 pulse({vdd} 0 250.3n 0.5n 0.5n 243.5n 500n)
 
 * bias
 iref vdda ref 5u
@@ -34,8 +38,8 @@ xdut inp inn outp outn vocm p1 p1b p2 p2b ibdut vdda vssa ota2
 * integrator capacitors, comparator input and wire on each output
 ci2p outp retn 200f
 ci2n outn retp 200f
-c21p retp 0 100f
-c21n retn 0 100f
+c21p retp 0 105f
+c21n retn 0 105f
 c22p retp 0 12.5f
 c22n retn 0 12.5f
 ccmpp outp 0 10f

@@ -90,6 +90,33 @@ def loop_figures(frequency, response):
     }
 
 
+def swing_gain_db(drive, output, target, window=0.005):
+    """Incremental gain in dB where a transfer curve passes target.
+
+    The drive is fitted as a quadratic in the output over the points whose
+    output lies within window of target, and the gain is the inverse of its
+    slope at target. The curve must rise through target exactly once, so a
+    sweep that stops short of the swing or an inverted amplifier fails.
+    """
+    drive = np.asarray(drive, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if len(drive) < 3 or len(drive) != len(output):
+        raise MeasureError("too few points")
+    if np.any(np.diff(drive) <= 0):
+        raise MeasureError("drive not rising")
+    above = output >= target
+    crossings = np.nonzero(above[1:] != above[:-1])[0]
+    if len(crossings) != 1 or above[0]:
+        raise MeasureError(f"the output does not rise through {target * 1e3:g} mV once")
+    near = np.abs(output - target) <= window
+    if np.count_nonzero(near) < 4:
+        raise MeasureError(f"fewer than 4 points within {window * 1e3:g} mV of {target * 1e3:g} mV")
+    fit = np.polyfit(output[near] - target, drive[near], 2)
+    if fit[1] <= 0:
+        raise MeasureError(f"falling slope at {target * 1e3:g} mV")
+    return -20 * math.log10(fit[1])
+
+
 def worst(figures_by_case):
     """Lowest value of each figure over the cases."""
     if not figures_by_case:
@@ -108,14 +135,24 @@ def cycle_mean(time, values, end, period):
     return float(np.mean(np.interp(grid, time, values)))
 
 
-def ac_bench(directory):
+def ac_bench(directory, swing=0.215):
     frequency, responses = complex_columns(os.path.join(directory, "ota1_ac.dat"))
+    drive, curves = real_columns(os.path.join(directory, "ota1_dc.dat"))
     expected = ["lo", "mid", "hi"]
-    if sorted(responses) != sorted(expected):
-        raise MeasureError(f"cases {sorted(responses)}, expected {expected}")
+    for found in (responses, curves):
+        if sorted(found) != sorted(expected):
+            raise MeasureError(f"cases {sorted(found)}, expected {expected}")
     figures = {case: loop_figures(frequency, responses[case]) for case in expected}
     lines = [(f"{key}_{case}", value) for case in expected for key, value in figures[case].items()]
-    lines += list(worst(figures).items())
+    gains = [figures[case]["gain_db"] for case in expected]
+    for case in expected:
+        for sign, label in ((1, "pos"), (-1, "neg")):
+            gain = swing_gain_db(drive, curves[case], sign * swing)
+            lines.append((f"gain_db_{case}_{label}", gain))
+            gains.append(gain)
+    total = worst(figures)
+    total["gain_db"] = min(gains)
+    lines += list(total.items())
     return lines
 
 

@@ -37,14 +37,32 @@ are built from the same 5.77 um unit, so their ratio holds.
 of C22 one 2.04 um square (6.57 fF), so C22/C21 came out 3.9% above the 1/16 of
 the areas. The CoI weight of those ratios is 6098.6 counts a full scale against
 the 6103.93 in the sequencer, an error of 0.45 LSB13 at every coarse
-transition. C21 was built as sixteen 2.04 um units a side (105.1 fF), so that
-both ratios are whole units. With it, convert_edge at ss_cold read code 2416
-for 32.25 mV (ideal 2114), an error of +18.9 LSB12 (k = 1, fine -1252), on the
-landed amplifiers as on the reworked ones (signoff sim at commit 978c913),
-while tt gave +0.005, -0.024 and -0.096 LSB12. No time was left to find why a
-4% larger C21 moves that frame, so C21 went back to the 8.16 um square and the
-repair stands open in ``signoff/pending``. The capacitances are from an ngspice
-AC check of the kit's cap_cmim at tt.
+transition. C21 is built as sixteen 2.04 um units a side (105.1 fF), so that
+both ratios are whole units. For one stop it went back to the 8.16 um square,
+because convert_edge at ss_cold read +18.9 LSB12 with the unit build. The same
+error came back with the square, and its cause was the loop comparator's clock
+gate (Runt clock on the loop comparator, below). The capacitances are from an ngspice AC check of the
+kit's cap_cmim at tt.
+
+**Runt clock on the loop comparator.** convert_edge at ss_cold read code 2416
+or 2418 for 32.25 mV (ideal 2114, k = 1, fine -1250), an error of +18.9 LSB12,
+in the CI run of commit 492d7f9 and in two ngspice runs of its deck with the
+waveforms saved (the core's wire loads placed in the core, and by name from
+the testbench). ``len`` rose 0.8 ns after the falling clock edge of clock 16,
+while p1 stayed high for another 10 ns at ss_cold, so the gate (p1 and ``len``)
+passed a 10 ns runt clock. The comparator decided on the second integrator's
+reset output, which is zero, and ``v`` fell 2 ns after ``len`` rose. The
+sequencer had already read the forced +1 on that edge, but stage 1 took -1 as
+its level for the rest of clock 16, so the fine sum came out 224 counts (2 x 112)
+away from the loop that the sequencer decodes. The runt decision has no input
+to follow, so it moved with anything that touched the numerics (the wire-load
+placement, C21, the amplifier rework), which first made those changes look
+like the cause. ``en`` is now latched while the comparator's clock is low, by a
+clocked inverter with a clocked keeper, so a ``len`` edge that meets a late p1
+reaches the gate only in p2. The loop comparator testbench raises and drops
+``en`` while the clock is high. The old gate gives errors = 1 there at ss_cold,
+and the latched gate gives 0 at the four corners and the four crossings; the
+project's row loop_gate holds it.
 
 Simulation time
 ---------------
@@ -135,20 +153,20 @@ ota2_ac stopped at ff_cold on a p1 edge at ``ibdut`` with 0.3 ns phase edges,
 and also with a 1 ns step limit, gmin of 1e-15 or itl4 of 50. Its phases now
 have 0.5 ns edges.
 
-**Amplifier rework withdrawn.** The rework above (wider sinks and cascodes,
-the retuned bias chain, the refresh capacitors opened on their ``cmc`` side
-first through inverters inside each amplifier, and the legal ota2 switches)
-met ota1_ac, ota2_ac, cm_start and ota1_offset at every corner. In the first
-whole CI run with it (commit 8d8cd93), convert_edge at ss_cold read code 2416
-for 32.25 mV (ideal 2114), an error of +18.9 LSB12 (k = 1, fine -1252), where
-the landed amplifiers gave +0.279 LSB12. At tt (21.3 mV and 446.6 mV) and at
-ss_hot the rework gave +0.005, -0.024 and +0.091 LSB12. ota1, ota2, their
-benches and cm_start went back to the landed design. The landed amplifiers
-then gave the same code at ss_cold, so the error came with C21 (Fine stage)
-and not with the rework. There was no time left to put the rework back and
-run its frames again. The three repairs stand in ``signoff/pending`` as open
-rows, and the rework is at commit 8d8cd93 in the project's history. The same CI run also stopped three of the
-seven frames on their first ngspice setting and one of them on its second.
+**Amplifier rework withdrawn and restored.** The rework above (wider sinks and
+cascodes, the retuned bias chain, the refresh capacitors opened on their
+``cmc`` side first through inverters inside each amplifier, and the legal ota2
+switches) met ota1_ac, ota2_ac, cm_start and ota1_offset at every corner. It
+was withdrawn for one stop, because the first CI run with it (commit 8d8cd93)
+read +18.9 LSB12 in convert_edge at ss_cold. The landed amplifiers then gave the
+same code, and the cause was the loop comparator's runt clock (Runt clock on
+the loop comparator), so the rework is in again.
+
+**Timestep too small in ota2_ac.** With gear, the clocked transient that sets
+ota2_ac's cmfb hold stopped on the falling p1 edge at ss with bcs passives
+(a crossing) with a 2 ns step limit, and at ss_cold with 1 ns. Trap ran every
+corner and crossing through, and gave the same hold to 0.03 mV where gear also
+ran, so the bench uses trap.
 
 Coarse stage
 ------------
@@ -318,10 +336,10 @@ ff at 1.08 V and 125 C (ff_hot_low), and the passives at the opposite extreme
 from the transistors (ss_hot_bcs is ss at 1.08 V and 125 C with bcs passives,
 ff_cold_wcs is ff at 1.32 V and -40 C with wcs passives). The ramp and one
 converter frame then run at ff_hot_low, where the first amplifier's gain and
-the common-mode error came out worst. The figures below are from that run, on
-the schematic with estimated wire loads. It ran on the amplifier rework that
-was later withdrawn (Integrator amplifiers), so the crossings must be run again
-on the landed amplifiers.
+the common-mode error came out worst. The block figures below come from
+``make crossed`` on the schematic with estimated wire loads, run on the blocks
+as they stand (amplifier rework, latched loop-comparator gate, ota2_ac on
+trap).
 
 .. list-table::
    :header-rows: 1
@@ -349,7 +367,7 @@ on the landed amplifiers.
    * - ota2 loop phase margin (deg)
      - 81.7
      - 81.3
-     - no value
+     - 81.6
      - 81.7
    * - cm_start (mV)
      - 6.2
@@ -357,19 +375,17 @@ on the landed amplifiers.
      - 8.6
      - 7.8
    * - loop comparator decision (ns), errors
-     - 0.83, 0
-     - 0.78, 0
-     - 1.23, 0
-     - 0.54, 0
+     - 0.86, 0
+     - 0.80, 0
+     - 1.26, 0
+     - 0.55, 0
 
-At ff_hot_low the ramp gave 42.3 mV in mismatch samples 1 and 2 (493 s of
-CPU each), and convert_edge gave an error of +0.404 LSB12 at 71.25 uW (2309 s
-of CPU). Every row holds at every crossing where a figure came out. At
-ss_hot_bcs the transient of ota2_ac that settles the switched-capacitor
-common-mode loop before the AC analysis stopped with a timestep too small at
-4.747 us (node ``xdut.cmc``), and again at 0.495 us with a 1.5 ns step limit,
-so that crossing gives no phase margin. It is listed in ``signoff/pending`` as
-``crossed_ota2_ac``. No block was changed for the crossings.
+Every row holds at every crossing. The ota2_ac transient at ss_hot_bcs had
+stopped with a timestep too small under gear, so the bench now uses trap
+(Integrator amplifiers). No block was changed for the crossings. With the
+rework but before the loop-comparator gate was latched, the ramp at ff_hot_low
+gave 42.3 mV in mismatch samples 1 and 2 (493 s of CPU each) and convert_edge
+gave +0.404 LSB12 at 71.25 uW (2309 s of CPU).
 
 Sequencer
 ---------

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification, the locked limits and the plan. They worked concrete cases
 through it and reported the faults below, each with its failing case. A second
-reading of the plan added case S1, and cases D1 to D3 were found in the
-built amplifiers and their testbenches. Every fix is in the design, and no limit was
+reading of the plan added case S1, and cases D1 to D5 were found in the
+built blocks and their testbenches. Every fix is in the design, and no limit was
 eased. The last column names the test or run that covers the case. A row that
 names a part not built yet is carried in ``signoff/pending``.
 
@@ -140,9 +140,6 @@ Findings
        the larger switch charge moves the output common mode no further. Every
        sg13_lv instance of the netlists and benches is checked for
        w/ng >= 0.15 um and l >= 0.13 um, with the parameters passed to it.
-       Built, then withdrawn with the rework of D2 and D3 while an ss_cold
-       frame error was traced to C21 (D4); the check lists ota2_switch as a
-       miss.
      - tests/test_device_sizes.py; ota2_ac and cm_start at every corner
    * - D2
      - At ss_hot and vcmi - 75 mV the ota1 gain held 60 dB only within
@@ -157,9 +154,7 @@ Findings
        cases. The sinks, NMOS cascodes and PMOS cascodes were widened into
        weak inversion and the bias chain moved the fold node to 0.33 V and
        the cascode tops to 0.87 V at ss_hot (61.7 dB at +-215 mV). ota2 is
-       scaled alike. Built, then withdrawn while convert_edge at ss_cold
-       read +18.9 LSB12, which C21 (D4) and not this rework caused; open in
-       signoff/pending.
+       scaled alike.
      - ota1_ac at every corner at three input common modes; ota1_offset
        (30 samples at tt); ota2_ac at every corner
    * - D3
@@ -173,8 +168,7 @@ Findings
      - cm_start runs dsm_stage1 and dsm_stage2 with refgen, bias and phases.
        In both amplifiers each refresh capacitor opens on its ``cmc`` side
        first, and the output-side gates and the NMOS dummies are driven
-       from inverters inside the amplifier (8.0 mV worst, at tt). Built,
-       then withdrawn with D2; open in signoff/pending.
+       from inverters inside the amplifier (8.0 mV worst, at tt).
      - cm_start at every corner, 0.45 V input common mode and k = 1
    * - D4
      - C22 was a 2.04 um square a half and C21 one 8.16 um square, so with
@@ -183,8 +177,18 @@ Findings
        against the 6103.93 in the sequencer (0.45 LSB13 at every coarse
        transition).
      - minor
-     - C21 as sixteen 2.04 um units a side, so that C22/C21 and C12/C11
-       are both ratios of whole units. Built, then withdrawn because
-       convert_edge at ss_cold read +18.9 LSB12 with it; open in
-       signoff/pending.
+     - C21 is sixteen 2.04 um units a side, so C22/C21 and C12/C11 are both
+       ratios of whole units and the generated weight holds.
      - codes_dc and codes_edge; ota2_ac and cm_start load the stage as built
+   * - D5
+     - ``len`` rises just after the falling clock edge of clock 16, while p1
+       is still high for another 10 ns at ss_cold, so the loop comparator's
+       gate (p1 and ``len``) passed a runt clock. The comparator decided on
+       the reset second integrator and stage 1 used that decision as its
+       level in clock 16, while the sequencer had read the forced +1, so the
+       fine sum was 224 counts off (+18.9 LSB12 in convert_edge at ss_cold).
+     - serious
+     - ``en`` is latched while the comparator's clock is low, so it reaches
+       the gate only in p2.
+     - loop_comparator moves ``en`` while the clock is high (row loop_gate,
+       every corner); codes_edge at every corner

@@ -11,15 +11,46 @@ xmvp0 vb v vdda vdda sg13_lv_pmos w=1u l=0.13u
 xmvn1 vi vb vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 xmvp1 vi vb vdda vdda sg13_lv_pmos w=1u l=0.13u
 
-* C21, 100 fF a side, samples x1 in p1, bottoms shorted in p2
+* C21, sixteen units a side, samples x1 in p1, bottoms shorted in p2
 xmbp0 botp p1 inp vssa sg13_lv_nmos w=0.5u l=0.13u
 xmbp1 botp p1b inp vdda sg13_lv_pmos w=1u l=0.13u
 xmbn0 botn p1 inn vssa sg13_lv_nmos w=0.5u l=0.13u
 xmbn1 botn p1b inn vdda sg13_lv_pmos w=1u l=0.13u
 xmbs0 botp p2 botn vssa sg13_lv_nmos w=0.5u l=0.13u
 xmbs1 botp p2b botn vdda sg13_lv_pmos w=1u l=0.13u
-xc21p topp botp cap_cmim w=8.16u l=8.16u
-xc21n topn botn cap_cmim w=8.16u l=8.16u
+* C21 is built from the C22 unit, because the perimeter term would otherwise skew C22/C21 by 4%
+xc21p0 topp botp cap_cmim w=2.04u l=2.04u
+xc21p1 topp botp cap_cmim w=2.04u l=2.04u
+xc21p2 topp botp cap_cmim w=2.04u l=2.04u
+xc21p3 topp botp cap_cmim w=2.04u l=2.04u
+xc21p4 topp botp cap_cmim w=2.04u l=2.04u
+xc21p5 topp botp cap_cmim w=2.04u l=2.04u
+xc21p6 topp botp cap_cmim w=2.04u l=2.04u
+xc21p7 topp botp cap_cmim w=2.04u l=2.04u
+xc21p8 topp botp cap_cmim w=2.04u l=2.04u
+xc21p9 topp botp cap_cmim w=2.04u l=2.04u
+xc21p10 topp botp cap_cmim w=2.04u l=2.04u
+xc21p11 topp botp cap_cmim w=2.04u l=2.04u
+xc21p12 topp botp cap_cmim w=2.04u l=2.04u
+xc21p13 topp botp cap_cmim w=2.04u l=2.04u
+xc21p14 topp botp cap_cmim w=2.04u l=2.04u
+xc21p15 topp botp cap_cmim w=2.04u l=2.04u
+xc21n0 topn botn cap_cmim w=2.04u l=2.04u
+xc21n1 topn botn cap_cmim w=2.04u l=2.04u
+xc21n2 topn botn cap_cmim w=2.04u l=2.04u
+xc21n3 topn botn cap_cmim w=2.04u l=2.04u
+xc21n4 topn botn cap_cmim w=2.04u l=2.04u
+xc21n5 topn botn cap_cmim w=2.04u l=2.04u
+xc21n6 topn botn cap_cmim w=2.04u l=2.04u
+xc21n7 topn botn cap_cmim w=2.04u l=2.04u
+xc21n8 topn botn cap_cmim w=2.04u l=2.04u
+xc21n9 topn botn cap_cmim w=2.04u l=2.04u
+xc21n10 topn botn cap_cmim w=2.04u l=2.04u
+xc21n11 topn botn cap_cmim w=2.04u l=2.04u
+xc21n12 topn botn cap_cmim w=2.04u l=2.04u
+xc21n13 topn botn cap_cmim w=2.04u l=2.04u
+xc21n14 topn botn cap_cmim w=2.04u l=2.04u
+xc21n15 topn botn cap_cmim w=2.04u l=2.04u
 
 * C22 = C21/8, one split unit a side
 xfp topp vb p2 p2b vref vssa fbdac cw=2.04u

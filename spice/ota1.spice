@@ -5,45 +5,45 @@
 * bias from the 5 uA pin current
 xpdiode ibias ibias vdda vdda sg13_lv_pmos w=8u l=2u ng=1 m=2
 xpbn vbnp ibias vdda vdda sg13_lv_pmos w=8u l=2u ng=1 m=1
-xpbncas vbnr vbpc vbnp vdda sg13_lv_pmos w=4u l=1u ng=1 m=1
+xpbncas vbnr vbpc vbnp vdda sg13_lv_pmos w=4u l=1u ng=1 m=3
 xpbc vbnc ibias vdda vdda sg13_lv_pmos w=8u l=2u ng=1 m=1
 
 * sink replica, fed and stacked like one fold branch, so vbnr is the nominal sink gate voltage
-xnbcas vbnr vbnc vbnx vssa sg13_lv_nmos w=8u l=1u ng=1 m=1
+xnbcas vbnr vbnc vbnx vssa sg13_lv_nmos w=8u l=1u ng=1 m=2
 xnbscas vbnx vbsc vbny vssa sg13_lv_nmos w=8u l=0.5u ng=1 m=1
-xnbsink vbny vbnr vssa vssa sg13_lv_nmos w=8u l=4u ng=1 m=1
+xnbsink vbny vbnr vssa vssa sg13_lv_nmos w=8u l=2u ng=1 m=2
 
-* nmos cascode gate, a long diode under a cascode-like diode puts the fold node one sink gate voltage up
-xnbcg vbnc vbnc vbnd vssa sg13_lv_nmos w=4u l=1u ng=1 m=1
-xnbcd vbnd vbnd vssa vssa sg13_lv_nmos w=3u l=4u ng=1 m=1
+* nmos cascode gate, a diode at the cascodes' current density over a long diode, whose voltage the fold node takes
+xnbcg vbnc vbnc vbnd vssa sg13_lv_nmos w=8u l=1u ng=1 m=2
+xnbcd vbnd vbnd vssa vssa sg13_lv_nmos w=3.5u l=4u ng=1 m=1
 
 * sink cascode gate, a cascode-like diode over a triode device that sets the sink drain voltage
 xpbsc vbsc ibias vdda vdda sg13_lv_pmos w=8u l=2u ng=1 m=1
 xnbsg vbsc vbsc vbsx vssa sg13_lv_nmos w=8u l=0.5u ng=1 m=1
-xnbsb vbsx vbsc vssa vssa sg13_lv_nmos w=1.5u l=4u ng=1 m=1
+xnbsb vbsx vbsc vssa vssa sg13_lv_nmos w=2.3u l=4u ng=1 m=1
 
 * a cascode-like diode under a narrow triode device; the triode drop becomes the top sources' drain voltage
-xnbpc vbpc vbnr vssa vssa sg13_lv_nmos w=8u l=4u ng=1 m=1
-xpbpcd vbpc vbpc vbpt vdda sg13_lv_pmos w=4u l=1u ng=1 m=1
-xpbpct vbpt vbpc vdda vdda sg13_lv_pmos w=1u l=1.6u ng=1 m=1
+xnbpc vbpc vbnr vssa vssa sg13_lv_nmos w=8u l=2u ng=1 m=2
+xpbpcd vbpc vbpc vbpt vdda sg13_lv_pmos w=4u l=1u ng=1 m=3
+xpbpct vbpt vbpc vdda vdda sg13_lv_pmos w=2u l=1.6u ng=1 m=1
 
 * tail and input pair
 xptail tail ibias vdda vdda sg13_lv_pmos w=8u l=2u ng=1 m=6
 xinp foldn inp tail vdda sg13_lv_pmos w=40u l=1u ng=8 m=1
 xinn foldp inn tail vdda sg13_lv_pmos w=40u l=1u ng=8 m=1
 
-* fold sinks, gates driven by the cmfb; long channels keep their share of the offset small, and
-* the cascodes on them make up for the low output resistance of long devices in this process
-xsinkp sinkp cmc vssa vssa sg13_lv_nmos w=8u l=4u ng=1 m=5
-xsinkn sinkn cmc vssa vssa sg13_lv_nmos w=8u l=4u ng=1 m=5
+* fold sinks, gates driven by the cmfb, wide enough to stay in weak inversion at ss_hot so that
+* the stack fits the output swing; the cascodes make up for the low output resistance of this process
+xsinkp sinkp cmc vssa vssa sg13_lv_nmos w=8u l=2u ng=1 m=10
+xsinkn sinkn cmc vssa vssa sg13_lv_nmos w=8u l=2u ng=1 m=10
 xscasp foldp vbsc sinkp vssa sg13_lv_nmos w=8u l=0.5u ng=1 m=5
 xscasn foldn vbsc sinkn vssa sg13_lv_nmos w=8u l=0.5u ng=1 m=5
 
 * output branches
-xncasp outp vbnc foldp vssa sg13_lv_nmos w=8u l=1u ng=1 m=2
-xncasn outn vbnc foldn vssa sg13_lv_nmos w=8u l=1u ng=1 m=2
-xpcasp outp vbpc topp vdda sg13_lv_pmos w=4u l=1u ng=1 m=2
-xpcasn outn vbpc topn vdda sg13_lv_pmos w=4u l=1u ng=1 m=2
+xncasp outp vbnc foldp vssa sg13_lv_nmos w=8u l=1u ng=1 m=4
+xncasn outn vbnc foldn vssa sg13_lv_nmos w=8u l=1u ng=1 m=4
+xpcasp outp vbpc topp vdda sg13_lv_pmos w=4u l=1u ng=1 m=6
+xpcasn outn vbpc topn vdda sg13_lv_pmos w=4u l=1u ng=1 m=6
 xptopp topp ibias vdda vdda sg13_lv_pmos w=8u l=2u ng=1 m=2
 xptopn topn ibias vdda vdda sg13_lv_pmos w=8u l=2u ng=1 m=2
 
@@ -55,15 +55,30 @@ xccn outn cmc cap_cmim w=8.2u l=8.2u
 xcsp csp_out csp_ctl cap_cmim w=5.8u l=5.8u
 xcsn csn_out csn_ctl cap_cmim w=5.8u l=5.8u
 
-* refresh switches, short-channel gates with half-size dummies on the held side
-xswp1 csp_out vocm p1 p1b vdda vssa ota1_switch
-xswp2 csp_ctl vbnr p1 p1b vdda vssa ota1_switch
-xswp3 csp_out outp p2 p2b vdda vssa ota1_switch
-xswp4 cmc csp_ctl p2 p2b vdda vssa ota1_switch
-xswn1 csn_out vocm p1 p1b vdda vssa ota1_switch
-xswn2 csn_ctl vbnr p1 p1b vdda vssa ota1_switch
-xswn3 csn_out outn p2 p2b vdda vssa ota1_switch
-xswn4 cmc csn_ctl p2 p2b vdda vssa ota1_switch
+* refresh switches; each opens on its cmfb side first and on its output side
+* after two slow inverter delays, so the output-side charge finds csp_ctl and
+* csn_ctl already floating. The phases' own complements switch before p1 and
+* p2 and are not used here.
+xd1n p1late1 p1 vssa vssa sg13_lv_nmos w=0.3u l=0.4u ng=1 m=1
+xd1p p1late1 p1 vdda vdda sg13_lv_pmos w=0.6u l=0.4u ng=1 m=1
+xd2n p1late2 p1late1 vssa vssa sg13_lv_nmos w=0.3u l=0.4u ng=1 m=1
+xd2p p1late2 p1late1 vdda vdda sg13_lv_pmos w=0.6u l=0.4u ng=1 m=1
+xd3n p1late3 p1late2 vssa vssa sg13_lv_nmos w=0.3u l=0.4u ng=1 m=1
+xd3p p1late3 p1late2 vdda vdda sg13_lv_pmos w=0.6u l=0.4u ng=1 m=1
+xe1n p2late1 p2 vssa vssa sg13_lv_nmos w=0.3u l=0.4u ng=1 m=1
+xe1p p2late1 p2 vdda vdda sg13_lv_pmos w=0.6u l=0.4u ng=1 m=1
+xe2n p2late2 p2late1 vssa vssa sg13_lv_nmos w=0.3u l=0.4u ng=1 m=1
+xe2p p2late2 p2late1 vdda vdda sg13_lv_pmos w=0.6u l=0.4u ng=1 m=1
+xe3n p2late3 p2late2 vssa vssa sg13_lv_nmos w=0.3u l=0.4u ng=1 m=1
+xe3p p2late3 p2late2 vdda vdda sg13_lv_pmos w=0.6u l=0.4u ng=1 m=1
+xswp1 csp_out vocm p1late2 p1late3 vdda vssa ota1_gate
+xswp2 csp_ctl vbnr p1 p1late1 vssa ota1_switch
+xswp3 csp_out outp p2late2 p2late3 vdda vssa ota1_gate
+xswp4 cmc csp_ctl p2 p2late1 vssa ota1_switch
+xswn1 csn_out vocm p1late2 p1late3 vdda vssa ota1_gate
+xswn2 csn_ctl vbnr p1 p1late1 vssa ota1_switch
+xswn3 csn_out outn p2late2 p2late3 vdda vssa ota1_gate
+xswn4 cmc csn_ctl p2 p2late1 vssa ota1_switch
 
 * wire loads
 cwoutp outp vssa 5f
@@ -80,10 +95,14 @@ cwvbsx vbsx vssa 1f
 
 .ends ota1
 
-* transmission gate, held node first; the dummy takes the held side's half of the channel charge
-.subckt ota1_switch held other on onb vdda vssa
+* output-side transmission gate
+.subckt ota1_gate a b on onb vdda vssa
+xn a on b vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xp a onb b vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+.ends ota1_gate
+
+* cmfb-side nmos switch, held node first; the half-size dummy takes the held side's half of the channel charge
+.subckt ota1_switch held other on late vssa
 xn held on other vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xp held onb other vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xnd held onb held vssa sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1
-xpd held on held vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+xnd held late held vssa sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1
 .ends ota1_switch

@@ -219,36 +219,13 @@ def project_texts():
     return texts
 
 
-def test_every_device_is_read():
+def test_project_devices_are_legal():
     texts = project_texts()
     sizes = devices(texts)
     mentions = sum(1 for text in texts.values() for line in text.splitlines()
                    if re.search(r"\bsg13_lv_[np]mos\b", line) and not line.lstrip().startswith("*"))
     assert len({where for where, *_ in sizes}) == mentions
-
-
-def in_ota2_switch(where):
-    path, line = where.rsplit(":", 1)
-    if path != "spice/ota2.spice":
-        return False
-    with open(os.path.join(ROOT, path)) as handle:
-        lines = handle.read().splitlines()
-    start = next(number for number, text in enumerate(lines, 1) if text.startswith(".subckt ota2_switch"))
-    return int(line) > start
-
-
-def test_devices_outside_ota2_switch_are_legal():
-    sizes = [size for size in devices(project_texts()) if not in_ota2_switch(size[0])]
     assert violations(sizes) == []
-
-
-# listed miss: the legal ota2 switch moved convert_edge at ss_cold by 18.9 LSB12 together with the
-# amplifier rework it came with, so the narrow switch stands until that is mended
-@pytest.mark.xfail(reason="ota2_switch is below the kit's minimum width (signoff/pending, ota2_switch_width)",
-                   strict=True)
-def test_ota2_switch_is_legal():
-    sizes = [size for size in devices(project_texts()) if in_ota2_switch(size[0])]
-    assert sizes and violations(sizes) == []
 
 
 def test_narrow_switch_of_the_first_cut_is_caught():

@@ -83,13 +83,77 @@ def test_worst_in_both_orders():
     assert measure.worst({"a": high, "b": low}) == expected
 
 
+DRIVE = np.linspace(-0.6e-3, 0.6e-3, 3001)
+
+
+def saturating(gain, limit, offset=0.0):
+    """A transfer curve with small-signal gain `gain` that saturates at +-limit."""
+    return limit * np.tanh(gain * (DRIVE - offset) / limit)
+
+
+def saturating_gain_db(gain, limit, output):
+    """Exact slope of saturating() where it passes output."""
+    return 20 * math.log10(gain * (1 - (output / limit) ** 2))
+
+
+def write_curves(path, curves):
+    write_real(path, DRIVE, curves)
+
+
+def test_swing_gain_known_answer():
+    curve = saturating(2000, 0.4)
+    for target in (0.215, -0.215):
+        expected = saturating_gain_db(2000, 0.4, target)
+        assert measure.swing_gain_db(DRIVE, curve, target) == pytest.approx(expected, abs=0.05)
+    assert measure.swing_gain_db(DRIVE, curve, 0.0) == pytest.approx(20 * math.log10(2000), abs=0.05)
+
+
+def test_swing_gain_follows_an_offset_and_the_scale():
+    plain = measure.swing_gain_db(DRIVE, saturating(2000, 0.4), 0.215)
+    shifted = measure.swing_gain_db(DRIVE, saturating(2000, 0.4, offset=-0.3e-3), 0.215)
+    halved = measure.swing_gain_db(DRIVE, saturating(1000, 0.4), 0.215)
+    assert shifted == pytest.approx(plain, abs=0.05)
+    assert plain - halved == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def test_swing_gain_lopsided_curve():
+    curve = np.where(DRIVE > 0, saturating(2000, 0.3), saturating(2000, 0.6))
+    high = measure.swing_gain_db(DRIVE, curve, 0.215)
+    low = measure.swing_gain_db(DRIVE, curve, -0.215)
+    assert high == pytest.approx(saturating_gain_db(2000, 0.3, 0.215), abs=0.05)
+    assert low == pytest.approx(saturating_gain_db(2000, 0.6, -0.215), abs=0.05)
+    assert high < low - 3
+
+
+def test_swing_gain_short_or_inverted_sweep_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.swing_gain_db(DRIVE, saturating(2000, 0.2), 0.215)
+    with pytest.raises(measure.MeasureError):
+        measure.swing_gain_db(DRIVE, -saturating(2000, 0.4), 0.215)
+    with pytest.raises(measure.MeasureError):
+        measure.swing_gain_db(DRIVE[::-1], saturating(2000, 0.4)[::-1], 0.215)
+
+
+def test_swing_gain_coarse_sweep_fails():
+    drive = np.linspace(-2e-3, 2e-3, 41)
+    curve = 0.4 * np.tanh(2000 * drive / 0.4)
+    with pytest.raises(measure.MeasureError):
+        measure.swing_gain_db(drive, curve, 0.215)
+
+
+def write_ac_bench(directory, responses, curves):
+    write_complex(directory / "ota1_ac.dat", FREQUENCY, responses)
+    write_curves(directory / "ota1_dc.dat", curves)
+
+
 def test_ac_bench_takes_the_worst_case(tmp_path):
     responses = {
         "lo": two_pole(FREQUENCY, 1000, 20e3, 80e6),
         "mid": two_pole(FREQUENCY, 3000, 10e3, 80e6),
         "hi": two_pole(FREQUENCY, 2000, 10e3, 40e6),
     }
-    write_complex(tmp_path / "ota1_ac.dat", FREQUENCY, responses)
+    curves = {case: saturating(3000, 0.6) for case in responses}
+    write_ac_bench(tmp_path, responses, curves)
     figures = dict(measure.ac_bench(str(tmp_path)))
     assert figures["gain_db"] == pytest.approx(60.0, abs=0.01)
     assert figures["gain_db_mid"] == pytest.approx(20 * math.log10(3000), abs=0.01)
@@ -97,8 +161,31 @@ def test_ac_bench_takes_the_worst_case(tmp_path):
     assert figures["ugbw_mhz"] == pytest.approx(min(figures[f"ugbw_mhz_{case}"] for case in responses))
 
 
+def test_ac_bench_judges_the_swing(tmp_path):
+    responses = {case: two_pole(FREQUENCY, 3000, 10e3, 80e6) for case in ("lo", "mid", "hi")}
+    for weak in ("lo", "hi"):
+        curves = {case: saturating(3000, 0.6) for case in responses}
+        curves[weak] = saturating(3000, 0.25)
+        write_ac_bench(tmp_path, responses, curves)
+        figures = dict(measure.ac_bench(str(tmp_path)))
+        expected = saturating_gain_db(3000, 0.25, 0.215)
+        assert figures["gain_db"] == pytest.approx(expected, abs=0.05)
+        assert figures[f"gain_db_{weak}_neg"] == pytest.approx(expected, abs=0.05)
+        assert figures["gain_db_mid_pos"] > expected + 6
+
+
 def test_ac_bench_missing_case_fails(tmp_path):
     write_complex(tmp_path / "ota1_ac.dat", FREQUENCY, {"lo": two_pole(FREQUENCY, 1000, 20e3, 80e6)})
+    with pytest.raises(measure.MeasureError):
+        measure.ac_bench(str(tmp_path))
+
+
+def test_ac_bench_missing_curve_fails(tmp_path):
+    responses = {case: two_pole(FREQUENCY, 3000, 10e3, 80e6) for case in ("lo", "mid", "hi")}
+    write_complex(tmp_path / "ota1_ac.dat", FREQUENCY, responses)
+    with pytest.raises(measure.MeasureError):
+        measure.ac_bench(str(tmp_path))
+    write_curves(tmp_path / "ota1_dc.dat", {"lo": saturating(3000, 0.6), "mid": saturating(3000, 0.6)})
     with pytest.raises(measure.MeasureError):
         measure.ac_bench(str(tmp_path))
 
