@@ -15,7 +15,7 @@ all: rtl
 
 # tools the machine must have; pytest comes from PyPI
 tools:
-	@for tool in ngspice iverilog vvp yosys klayout signoff; do \
+	@for tool in ngspice iverilog vvp verilator yosys klayout signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -f /usr/local/lib/ngspice/ivlng.vpi || { echo "missing ngspice's ivlng.vpi" >&2; exit 1; }
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "missing PDK_ROOT/ihp-sg13g2" >&2; exit 1; }
@@ -33,7 +33,7 @@ sim: setup rtl
 
 unit: setup rtl
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) -s seq-word seq-cosim-check
+	$(MAKE) -s seq-lint seq-word seq-cosim-check
 
 signoff: setup rtl
 	signoff run $(CONFIG)

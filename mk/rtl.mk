@@ -1,9 +1,12 @@
 IVERILOG ?= iverilog
 VVP      ?= vvp
 
-RTL_SOURCES := rtl/fine_weight_pkg.sv rtl/sar_search.sv rtl/sequencer.sv
+VERILATOR ?= verilator
 
-.PHONY: rtl seq-bench seq-reset seq-word seq-cosim-check fine-weight
+RTL_SOURCES := rtl/fine_weight_pkg.sv rtl/sar_search.sv rtl/sequencer.sv
+STANDIN     := tests/seq/analog_standin.sv
+
+.PHONY: rtl seq-bench seq-reset seq-word seq-cosim-check seq-lint seq-cells fine-weight
 
 rtl: build/rtl/seq_cosim.vvp build/rtl/sar_ramp_top.vvp
 
@@ -19,18 +22,38 @@ build/seq/%.vvp: $(RTL_SOURCES) tests/seq/%.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $^
 
+build/seq/seq_bench.vvp build/seq/seq_reset.vvp: build/seq/%.vvp: $(RTL_SOURCES) $(STANDIN) tests/seq/%.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $^
+
 # the figure must be printed, so a run that stops early fails here
 seq-bench: build/seq/seq_bench.vvp
 	$(VVP) -n $< | tee build/seq/seq_bench.log
 	@grep -q '^failures = [0-9][0-9]*$$' build/seq/seq_bench.log
 
+# unknown outputs are the row's figure; a wrong result after a reset fails here
 seq-reset: build/seq/seq_reset.vvp
 	$(VVP) -n $< | tee build/seq/seq_reset.log
 	@grep -q '^unknown_outputs = [0-9][0-9]*$$' build/seq/seq_reset.log
+	@grep -q '^wrong_results = 0$$' build/seq/seq_reset.log
 
 seq-word: build/seq/seq_word.vvp
 	$(VVP) -n $< | tee build/seq/seq_word.log
 	@grep -q '^failures = 0$$' build/seq/seq_word.log
+
+seq-lint:
+	$(VERILATOR) --lint-only -Wall --top-module sequencer $(RTL_SOURCES)
+
+# cell count on the stock library, typical corner; abc hangs where TMPDIR is long
+STDCELL_LIB ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+seq-cells:
+	@mkdir -p build/seq
+	TMPDIR=/tmp yosys -q -p "read_slang $(RTL_SOURCES); synth -top sequencer; \
+	    dfflibmap -liberty $(STDCELL_LIB); abc -liberty $(STDCELL_LIB); opt_clean; \
+	    tee -q -o build/seq/cells.txt stat -liberty $(STDCELL_LIB)"
+	@awk '/ cells$$/ { print "cells = " $$1; found = 1 } /sg13g2_dfrbpq/ { print "flip_flops = " $$1 } \
+	     /Chip area/ { print "area_um2 = " $$NF } END { exit !found }' build/seq/cells.txt
 
 fine-weight:
 	python3 scripts/fine_weight.py

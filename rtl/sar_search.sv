@@ -15,11 +15,11 @@ module sar_search (
     logic [3:0] agree;
     logic       above;
 
-    logic       stop;
+    logic       agrees;
     logic [2:0] unit;
 
-    assign stop = agree != 4'd0 && (cmp != above || agree == 4'd8);
-    assign unit = agree[2:0];
+    assign agrees = cmp == above;
+    assign unit   = agree[2:0];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -36,27 +36,36 @@ module sar_search (
             dn    <= '0;
             agree <= '0;
         end else begin
-            if (sen && !stop) begin
-                if (agree == 4'd0)
-                    above <= cmp;
-                agree    <= agree + 4'd1;
-                up[unit] <= cmp;
-                dn[unit] <= !cmp;
-            end
-
-            // k comes from the decisions, and the deciding unit is never moved
-            if (sen && stop) begin
-                sen <= 1'b0;
-                if (cmp != above)
-                    k <= above ? 5'(agree) : -5'(agree - 4'd1);
-                else
-                    k <= above ? 5'sd8 : -5'sd8;
-                ovr <= above && cmp == above;
+            // Branches rather than assignments of cmp, so that an unknown decision
+            // takes the else branch in simulation and the search still ends: below
+            // as the first decision, a disagreement after it.
+            if (sen) begin
+                if (agree == 4'd0 || (agrees && agree != 4'd8)) begin
+                    agree <= agree + 4'd1;
+                    if (cmp) begin
+                        above    <= 1'b1;
+                        up[unit] <= 1'b1;
+                    end else begin
+                        above    <= 1'b0;
+                        dn[unit] <= 1'b1;
+                    end
+                end else begin
+                    // k comes from the decisions, and the deciding unit is never moved
+                    sen <= 1'b0;
+                    if (agrees) begin
+                        k   <= above ? 5'sd8 : -5'sd8;
+                        ovr <= above;
+                    end else begin
+                        k   <= above ? 5'(agree) : -5'(agree - 4'd1);
+                        ovr <= 1'b0;
+                    end
+                end
             end
 
             if (clear) begin
-                up <= '0;
-                dn <= '0;
+                sen <= 1'b0;
+                up  <= '0;
+                dn  <= '0;
             end
         end
     end

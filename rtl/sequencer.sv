@@ -17,6 +17,7 @@ module sequencer
     output logic               len,
     output logic               vset,
     output logic signed [15:0] code,
+    output logic signed [12:0] code13,
     output logic signed [4:0]  coarse,
     output logic signed [13:0] fine,
     output logic               ovr,
@@ -33,6 +34,8 @@ module sequencer
     logic signed [7:0]  first;
     logic signed [7:0]  first_next;
     logic signed [13:0] second;
+    logic signed [4:0]  frame_k;
+    logic               frame_ovr;
     logic               converted;
 
     assign next = count + 7'd1;
@@ -123,58 +126,80 @@ module sequencer
         end
     end
 
-    // fine gain in canonical signed digits, one mask for +1 and one for -1
-    function automatic logic [31:0] gain_digits(input bit negative);
+    // fine gain as radix-4 digits of -2 to 2, least significant first, taken in
+    // pairs from its canonical signed digits so that no pair holds two
+    localparam int DIGITS = 9;
+
+    function automatic logic [47:0] gain_digits(input bit remainder);
         int          rest;
-        logic [31:0] mask;
-        rest = FINE_GAIN;
-        mask = '0;
-        for (int i = 0; i < 32; i++) begin
-            if (rest % 2 != 0) begin
-                mask[i] = (rest % 4 == 3) == negative;
-                rest    = rest % 4 == 3 ? rest + 1 : rest - 1;
+        int          signed_digit;
+        int          value;
+        logic [47:0] digits;
+        rest   = FINE_GAIN;
+        digits = '0;
+        for (int i = 0; i < DIGITS; i++) begin
+            value = 0;
+            for (int j = 0; j < 2; j++) begin
+                signed_digit = 0;
+                if (rest % 2 != 0)
+                    signed_digit = rest % 4 == 3 ? -1 : 1;
+                rest  = (rest - signed_digit) / 2;
+                value += signed_digit * (j + 1);
             end
-            rest = rest / 2;
+            digits[3 * i +: 3] = 3'(value);
         end
-        return mask;
+        return remainder ? 48'(rest) : digits;
     endfunction
 
-    localparam logic [31:0] GAIN_PLUS  = gain_digits(1'b0);
-    localparam logic [31:0] GAIN_MINUS = gain_digits(1'b1);
+    localparam logic [47:0] GAIN_DIGITS = gain_digits(1'b0);
 
-    // partial products take fine + 8192, which needs no sign extension, and a -1 digit
-    // adds the 14-bit complement, with both corrections and the rounding in this constant
-    localparam logic [31:0] PRODUCT_BASE = 32'(longint'(1 << (FINE_SHIFT - 1))
-                                               - longint'(FINE_OFFSET)
-                                               - 8192 * longint'(GAIN_PLUS)
-                                               - 8191 * longint'(GAIN_MINUS));
+    if (gain_digits(1'b1) != 48'd0 || FINE_GAIN <= 0 || FINE_SHIFT != 2 * (DIGITS - 1))
+    begin : gain_check
+        $error("FINE_GAIN must fit nine radix-4 digits and FINE_SHIFT be 16");
+    end
 
-    // code = clip(k * 4096 + (fine * FINE_GAIN - FINE_OFFSET + 2^15) >> 16)
-    function automatic logic signed [15:0] output_word(input logic signed [13:0] cascade,
-                                                       input logic signed [4:0]  step,
-                                                       input logic               over);
-        logic        [31:0] offset;
-        logic        [31:0] complement;
-        logic        [31:0] product;
-        logic signed [17:0] sum;
-        offset     = 32'(unsigned'(cascade ^ 14'h2000));
-        complement = offset ^ 32'h3fff;
-        product    = PRODUCT_BASE;
-        for (int i = 31; i >= 0; i--) begin
-            if (GAIN_PLUS[i])
-                product += offset << i;
-            if (GAIN_MINUS[i])
-                product += complement << i;
+    // output scaling, one digit a clock in clocks 0 to 8
+    localparam logic signed [16:0] ROUNDING = 17'((1 << (FINE_SHIFT - 1)) - FINE_OFFSET);
+
+    logic signed [2:0]  digit;
+    logic signed [16:0] multiple;
+    logic signed [16:0] sum;
+    logic signed [14:0] partial;
+    logic signed [17:0] word;
+    logic               below;
+
+    assign digit    = GAIN_DIGITS[3 * count[3:0] +: 3];
+    assign multiple = digit[0] ? 17'(second) : digit[1] ? 17'(second) <<< 1 : '0;
+    assign sum      = (count == 7'd0 ? ROUNDING : 17'(partial)) + (multiple ^ {17{digit[2]}})
+                      + 17'(digit[2]);
+
+    // Each sum is shifted down by one digit before the next is added, so the bits
+    // that are already final leave the adder, and the sum of clock 8 is exactly
+    // (fine * FINE_GAIN - FINE_OFFSET + 2^15) >> 16. partial runs freely because
+    // clock 0 starts from the rounding constant.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            partial <= '0;
+        else
+            partial <= 15'(sum >>> 2);
+    end
+
+    // k of the frame, held for the scaling in the next
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            frame_k   <= '0;
+            frame_ovr <= 1'b0;
+        end else if (count == 7'd11) begin
+            frame_k   <= k;
+            frame_ovr <= k_ovr;
         end
-        sum = 18'(signed'(product) >>> FINE_SHIFT) + (18'(step) <<< 12);
-        if (over || sum > 18'sd32767)
-            return 16'sh7fff;
-        if (sum < -18'sd32768)
-            return 16'sh8000;
-        return 16'(sum);
-    endfunction
+    end
 
-    // the cascade is final at the end of clock 127, so the results are new in clock 1
+    // word, and over-range low where k = -8 leaves a fine part below minus half a step
+    assign word  = (18'(frame_k) <<< 12) + 18'(sum);
+    assign below = frame_k == -5'sd8 && sum < -17'sd2048;
+
+    // results of the frame before, new in clock 9
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             code      <= '0;
@@ -188,14 +213,22 @@ module sequencer
             if (count == 7'd127)
                 converted <= 1'b1;
 
-            if (count == 7'd0 && converted) begin
-                code   <= output_word(second, k, k_ovr);
-                coarse <= k;
+            if (count == 7'd8 && converted) begin
+                if (frame_ovr || word > 18'sd32767)
+                    code <= 16'sh7fff;
+                else if (below || word < -18'sd32768)
+                    code <= 16'sh8000;
+                else
+                    code <= 16'(word);
+                coarse <= frame_k;
                 fine   <= second;
-                ovr    <= k_ovr;
+                ovr    <= frame_ovr || below;
                 valid  <= 1'b1;
             end
         end
     end
+
+    // 13-bit result, rounded half up and saturated at the top
+    assign code13 = code[15:3] == 13'h0fff && code[2] ? 13'sh0fff : code[15:3] + 13'(code[2]);
 
 endmodule

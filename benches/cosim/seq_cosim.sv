@@ -25,6 +25,7 @@ module seq_cosim (
     logic               len;
     logic               vset;
     logic signed [15:0] code;
+    logic signed [12:0] code13;
     logic signed [4:0]  coarse;
     logic signed [13:0] fine;
     logic               ovr;

@@ -23,8 +23,8 @@ xseq clk rst_n cmp v track half sen up0 up1 up2 up3 up4 up5 up6 up7
 
 .control
 save track sen up2 up3 lvlp1 lvln0 frst len vset
-* the second code is logged at 128.75 us, at the end of clock 1 of the third frame
-tran 10n 130u
+* the second code is logged at 132.75 us, at the end of clock 9 of the third frame
+tran 10n 133u
 meas tran track_fall when v(track)=0.6 fall=1
 meas tran track_rise when v(track)=0.6 rise=1 td=1u
 meas tran up2_rise when v(up2)=0.6 rise=1

@@ -2,7 +2,11 @@
 
 module seq_word;
 
-    import fine_weight_pkg::*;
+    // fine weight typed in from G = 6103.9341 counts a full scale and F0 = -0.0004,
+    // so that the test does not follow a wrong package
+    localparam longint GAIN   = 87955;
+    localparam longint OFFSET = -33;
+    localparam int     SHIFT  = 16;
 
     logic               clk = 1'b0;
     logic               rst_n = 1'b1;
@@ -20,6 +24,7 @@ module seq_word;
     logic               len;
     logic               vset;
     logic signed [15:0] code;
+    logic signed [12:0] code13;
     logic signed [4:0]  coarse;
     logic signed [13:0] fine;
     logic               ovr;
@@ -27,10 +32,17 @@ module seq_word;
 
     sequencer dut (.*);
 
+    function automatic longint scaled(input int cascade);
+        return (longint'(cascade) * GAIN - OFFSET + 2 ** (SHIFT - 1)) >>> SHIFT;
+    endfunction
+
+    function automatic bit below(input int cascade, input int step);
+        return step == -8 && scaled(cascade) < -2048;
+    endfunction
+
     function automatic int expected(input int cascade, input int step, input bit over);
         longint sum;
-        sum = step * 4096 + ((longint'(cascade) * FINE_GAIN - FINE_OFFSET + 2 ** (FINE_SHIFT - 1))
-                             >>> FINE_SHIFT);
+        sum = step * 4096 + scaled(cascade);
         if (over || sum > 32767)
             return 32767;
         if (sum < -32768)
@@ -38,38 +50,52 @@ module seq_word;
         return int'(sum);
     endfunction
 
+    function automatic int rounded(input int word);
+        int result;
+        result = (word + 4) >>> 3;
+        return result > 4095 ? 4095 : result;
+    endfunction
+
     int checks = 0;
     int failures = 0;
 
     // static, because a force may only name static variables
+    logic        [6:0]  forced_count;
     logic signed [13:0] forced_fine;
     logic signed [4:0]  forced_k;
     logic               forced_ovr;
 
+    // the scaling runs in clocks 0 to 8 and the word is new in clock 9
     task automatic check(input int cascade, input int step, input bit over);
+        int word;
         forced_fine = 14'(cascade);
         forced_k    = 5'(step);
         forced_ovr  = over;
-        force dut.second     = forced_fine;
-        force dut.search.k   = forced_k;
-        force dut.search.ovr = forced_ovr;
-        #250 clk = 1'b1;
-        #250 clk = 1'b0;
+        for (int clock = 0; clock <= 8; clock++) begin
+            forced_count = 7'(clock);
+            #250 clk = 1'b1;
+            #250 clk = 1'b0;
+        end
+        word = expected(cascade, step, over);
         checks++;
-        if (code != expected(cascade, step, over) || fine != cascade || coarse != step ||
-            ovr != over || !valid) begin
+        if (code != word || code13 != rounded(word) || fine != cascade || coarse != step
+            || ovr != (over || below(cascade, step)) || !valid) begin
             failures++;
             if (failures <= 10)
-                $display("fail fine %0d k %0d ovr %0d: code %0d, expected %0d", cascade, step,
-                         over, code, expected(cascade, step, over));
+                $display("fail fine %0d k %0d ovr %0d: code %0d code13 %0d ovr %0d, expected %0d %0d %0d",
+                         cascade, step, over, code, code13, ovr, word, rounded(word),
+                         over || below(cascade, step));
         end
     endtask
 
-    // every 14-bit cascade sum with every k, the output registered at the end of clock 0
+    // every 14-bit cascade sum with every k, and with over-range at k = 8
     initial begin
         #50 rst_n = 1'b0;
         #50 rst_n = 1'b1;
-        force dut.count = 7'd0;
+        force dut.count     = forced_count;
+        force dut.second    = forced_fine;
+        force dut.frame_k   = forced_k;
+        force dut.frame_ovr = forced_ovr;
         force dut.converted = 1'b1;
 
         for (int step = -8; step <= 8; step++)
