@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the
 specification, the locked limits and the plan. They worked concrete cases
 through it and reported the faults below, each with its failing case. A second
 reading of the plan added case S1, and cases D1 to D3 were found in the
-built amplifiers and their testbenches. Every fix is in the design, and no limit was
+built amplifiers and their testbenches. Cases L1 to L7 were found in the
+sequencer and its testbenches. Every fix is in the design, and no limit was
 eased. The last column names the test or run that covers the case. A row that
 names a part not built yet is carried in ``signoff/pending``.
 
@@ -188,3 +189,69 @@ Findings
        convert_edge at ss_cold read +18.9 LSB12 with it; open in
        signoff/pending.
      - codes_dc and codes_edge; ota2_ac and cm_start load the stage as built
+   * - L1
+     - seq_bench passed with ``FINE_GAIN`` 0.5% high (about 2 LSB12 at a
+       100 mV residue) and with the rounding term removed. Its residues
+       stayed within 32 mV, and it allowed 16 LSB16 where the worst error
+       seen was 2. seq_word took its weight from the package it checked.
+     - serious
+     - seq_bench converts residues of +-100 mV and +-95.6 mV through an
+       offset stand-in array, allows 8 LSB16 (the loop's worst decoding
+       error within 0.8 of full scale, 7.83 LSB16, plus rounding) and checks
+       the word against G and F0 typed in, within 0.6 LSB16. seq_word
+       checks against 87955 and -33 typed in.
+     - seq_bench (149 failures with the gain high, 41 without the rounding
+       term); seq_word; tests/test_seq_tolerance.py
+   * - L2
+     - seq_bench counted ``valid`` pulses, not inputs. A reset in clock 60
+       dropped one input, and the bench passed because it converted the
+       last input twice.
+     - serious
+     - Every frame is tagged with its case. A ``valid`` outside clock 9 of
+       the next frame or with nothing due, a missing ``valid`` and a case
+       with other than one result fail. The frame cut by reset is converted
+       again.
+     - seq_bench (reset in clock 60 of the 21.3 mV frame)
+   * - L3
+     - Negative over-range was never flagged. The thresholds reach +8.5
+       steps but only -7.5, so any input below -469 mV gave k = -8 with
+       ``ovr`` low, and below -625 mV the residue is past the fine full
+       scale. On transistors at tt, -620 mV and -700 mV both gave code
+       -32768 with ``ovr`` low (fine -5846 and -6104).
+     - serious
+     - ``ovr`` is also set, and ``code`` clipped to -32768, when k = -8
+       and the fine part of the word is below -2048 LSB16 (a residue below
+       minus half a step), which makes both ends flag beyond 8.5 steps.
+     - seq_bench at -0.52, -0.5302, -0.5323, -0.535, -0.6, -0.62 and
+       -0.7 V; seq_word
+   * - L4
+     - An unknown ``cmp`` during the search stalled it for a clock, so
+       ``sen`` ran into clock 11 while the array tracked.
+     - minor
+     - The decisions are branches, so an unknown decision ends the search
+       as below (first decision) or as a disagreement, and ``clear`` also
+       ends a running search. An assertion requires ``cmp`` to be known
+       while ``sen`` is high.
+     - seq_bench (unknown first, third, fourth and ninth decisions, with
+       the assertion counted)
+   * - L5
+     - The 13-bit result was ``code[15:3]``, truncated, an average offset
+       of -7/16 LSB13.
+     - minor
+     - Output ``code13``, ``code`` rounded to 13 bits with saturation. It
+       is not bridged to ngspice, so the bridged ports stay.
+     - seq_word; seq_bench
+   * - L6
+     - seq_reset asserted reset only before the first frame.
+     - minor
+     - seq_reset also asserts reset inside clocks 4, 8, 11, 60 and 127 of a
+       frame and checks that no output is unknown and that the next frame
+       gives one right result in its clock 9.
+     - seq_reset (``wrong_results``)
+   * - L7
+     - The combinational output scaling took about 500 of the 962 cells.
+     - minor
+     - A shift-add of one radix-4 gain digit a clock in clocks 0 to 8, so
+       the results and ``valid`` move from clock 1 to clock 9 of the next
+       frame. 786 cells.
+     - seq_word; seq_bench; seq-cells; seq-cosim-check

@@ -6,9 +6,9 @@ divides ``clk`` (2 MHz) into frames of 128 clocks, counted 0 to 127, and every
 control of the analog blocks is a register decoded from the counter. The coarse
 search is the module ``sar_search`` (``rtl/sar_search.sv``), which is also used
 alone by the coarse ramp testbench. The loop bits are summed by a cascade of two
-integrators, and the result is scaled to the output word by a combinational
-constant multiplier whose result is registered once, at the end of clock 0 of
-the next frame.
+integrators, and the sum is scaled to the output word by a shift-add of one
+gain digit a clock in clocks 0 to 8 of the next frame, while the decimator is
+idle.
 
 All registers use the rising edge of ``clk`` and the asynchronous active-low
 ``rst_n``, except two registers on the falling edge: ``len``, so that it is
@@ -36,10 +36,11 @@ smp         out        1      C11 samples the input in p1
 len         out        1      loop comparator clocked in p1
 vset        out        1      holds ``v`` high, equal to ``frst``
 code        out        16     output word, two's complement, LSB VREF/65536
+code13      out        13     ``code`` rounded to 13 bits, LSB VREF/8192, follows ``code``
 coarse      out        5      k, two's complement
 fine        out        14     cascade sum, two's complement
-ovr         out        1      over-range flag of the search
-valid       out        1      one clock when code, coarse, fine and ovr are new
+ovr         out        1      over-range, beyond +-8.5 coarse steps
+valid       out        1      one clock when code, code13, coarse, fine and ovr are new
 ==========  =========  =====  ==============================================================
 
 Frame timing
@@ -57,13 +58,15 @@ clocks                outputs
 12                    ``lvlp`` and ``lvln`` loaded from k, held until clock 12 of the next frame
 16 to 127             ``smp`` high, ``frst`` and ``vset`` low, ``v`` read at every falling edge (112 bits)
 16 (p2) to 127 (p1)   ``len`` high, so the loop comparator decides in p1 of clocks 17 to 127
-1 of the next frame   ``code``, ``coarse``, ``fine`` and ``ovr`` registered, ``valid`` high for this clock
+0 to 8, next frame    output scaling, one digit a clock, with no output changing
+9, next frame         ``code``, ``code13``, ``coarse``, ``fine`` and ``ovr`` new, ``valid`` high for this clock
 ====================  ======================================================================================
 
 The first bit of a frame is read in clock 16 while ``v`` still holds the level
 set by ``vset``, so it is always +1 and is counted like the others. The levels
 are loaded one clock after k is final so that they come from a register, and
-the modulator leaves reset four clocks later.
+the modulator leaves reset four clocks later. A reset drops every result whose
+``valid`` has not come yet, and the first frame after it gives none.
 
 Coarse search
 -------------
@@ -76,7 +79,15 @@ disagreement or at the ninth decision, and ``sen`` falls at the same edge, so no
 decision is clocked after it. The deciding unit is never moved. k and the
 over-range flag follow the table of the Blocks document (Coarse search) and are
 held until the next search stops. ``clear`` returns every unit to the tracking
-position and is applied at the edge that raises ``track``.
+position and is applied at the edge that raises ``track``, which also reads the
+ninth decision. It also ends a search that is still running, so ``sen`` is
+never high while the array tracks.
+
+The decisions are written as branches on ``cmp`` rather than assignments of it.
+An unknown ``cmp`` in simulation then takes the else branch and ends the search
+like any decision that the latch could have made: below when it is the first
+decision, and a disagreement after that. k and every unit stay known, and the
+search ends by clock 10. In gates the branches are the same logic as before.
 
 The levels are encoded from k by the rule of the Blocks document (Fine stage
 levels), so the p and n sides take turns and the number of high halves on both
@@ -97,19 +108,47 @@ which lies within +-6328. The output word is
 
     code = clip(k * 4096 + round((fine - F0) * 8192 / G)),
 
-clipped to -32768 and 32767, and set to 32767 whenever the search flags over-range.
-The scaling is done with the fixed-point constants of ``fine_weight_pkg``:
+clipped to -32768 and 32767. The scaling is done with the fixed-point constants
+of ``fine_weight_pkg``:
 
     round((fine - F0) * 8192 / G) = (fine * FINE_GAIN - FINE_OFFSET + 2^15) >> 16.
 
-The word is formed combinationally from the second integrator and k, and is
-registered with them at the end of clock 0. ``FINE_GAIN`` is split into canonical
-signed digits when the design is elaborated. The present value of 87955 has
-eight (2^17 - 2^15 - 2^13 - 2^11 - 2^7 + 2^4 + 2^2 - 1), so the product takes
-seven adders. The partial products use the cascade sum in offset binary
-(fine + 8192), which needs no sign extension, and a negative digit adds the
-14-bit complement instead of subtracting. The offset, the complements and the
-rounding term are folded into one constant.
+``FINE_GAIN`` is recoded when the design is elaborated into nine radix-4 digits
+of -2 to 2, taken in pairs from its canonical signed digits. The present value
+of 87955 gives, from the least significant digit, -1, 1, 1, -2, 0, -2, -2, -2
+and 2. Elaboration stops with an error if the gain needs a tenth digit or
+``FINE_SHIFT`` is not 16.
+
+The scaling runs while the second integrator still holds the sum, in clocks 0
+to 8 of the next frame. Clock 0 starts from the rounding constant
+2^15 - FINE_OFFSET. Every clock adds the digit times ``fine`` to the partial
+sum (a negative digit adds the complement and a carry), and the result is
+shifted down by two bits for the next clock. The bits shifted out are already
+final, so the sum of clock 8 is the exact fine part of the word. It needs a
+17-bit adder and a 15-bit partial sum. k is held from clock 11 of its own frame
+for this, because the next search overwrites it from clock 3 on. At the end of
+clock 8 the word k * 4096 plus the fine part is clipped and registered with k,
+``fine`` and the over-range flag, and ``valid`` is high in clock 9.
+
+``ovr`` is set in two cases, and ``code`` is then clipped to the matching end:
+
+* the search was above at all nine decisions (k = 8, input above +8.5 steps),
+  and ``code`` is 32767;
+* k = -8 and the fine part is below -2048 LSB16, a residue below minus half a
+  step (input below -8.5 steps), and ``code`` is -32768.
+
+The second case is needed because the thresholds of the search reach only -7.5
+steps on the negative side. Any input below -468.75 mV gives k = -8, and below
+-625 mV the residue is beyond the fine stage's full scale. Between -468.75 and
+-531.25 mV ``code`` clips without ``ovr``, as it does between 468.75 and
+531.25 mV.
+
+``code13`` is (code + 4) >> 3, saturated at 4095. Taking ``code[15:3]`` alone
+would truncate, an average offset of -7/16 LSB13 (-53 uV). Rounding leaves
++1/16 LSB13, because ties go up. The rounding is a 13-bit increment after the
+``code`` register, and the port reaches neither the d_cosim bridge nor
+``codes.txt``, so the bridged ports stay as they were. SNR is judged on
+``code``.
 
 Fine weight
 -----------
@@ -124,8 +163,8 @@ of cycle n - 1. v is +1 in cycle 16 and sign(x2) from cycle 17 on. For this loop
 with N = 112 and x1, x2 the final states, so the slope is 6104 counts per fine
 full scale and the intercept is 0. ``scripts/fine_weight.py`` runs the loop on
 16001 inputs spread over u = -0.8 to 0.8, fits a line to fine, and writes the
-constants to ``rtl/fine_weight_pkg.sv``. ``python3 scripts/fine_weight.py``
-printed:
+constants to ``rtl/fine_weight_pkg.sv``. ``python3 scripts/fine_weight.py
+--no-write`` printed:
 
 ============================================  =============
 figure                                        value
@@ -146,6 +185,11 @@ that the coarse stage is designed for. ``tests/test_fine_weight.py`` checks the
 committed package against the generator and the decoding within 1 LSB12 for
 abs(u) up to 0.85, and keeps the full range from -1 to 1 as an expected failure.
 
+The worst error within abs(u) of 0.8 in the table comes from the script's grid
+of 20001 points over u = -1 to 1. The same loop and decoder on 2000001 points
+over u = -0.8 to 0.8 gave -7.83 LSB16, at u = 0.7647, and this figure sets the
+tolerance of the sequencer testbench.
+
 Co-simulation
 -------------
 
@@ -161,6 +205,8 @@ over three ports (19, 16 and 4 bits) and the input is one 4-bit port
 and defaults to ``build/rtl/seq_cosim.vvp``, which is right when ngspice runs in
 the project root. A deck that runs elsewhere passes an absolute path. The
 bridges need the deck's global ``vdd`` parameter and take ``vssa`` as 0 V.
+A frame's line is written at the end of clock 9 of the next frame, so a deck
+must run at least ten clocks past the last frame that it converts.
 
 ``benches/cosim/sar_ramp_top.sv`` and ``sar_ramp_top.spice`` do the same for the
 coarse ramp, with conversions of 16 clocks: ``track`` high in clocks 0 to 3,
@@ -172,47 +218,102 @@ The make target ``rtl`` in ``mk/rtl.mk`` builds both wrappers into
 Verification
 ------------
 
-``tests/seq/seq_bench.sv`` drives the sequencer from an ideal stand-in of the
-analog blocks that follows its outputs. The array samples the input when
-``track`` falls, and its threshold is s/2 with ``half`` high, plus s for every
-unit up and minus s for every unit down. The loop takes the C11 level as s times
+``tests/seq/seq_bench.sv`` drives the sequencer from ``analog_standin``
+(``tests/seq/analog_standin.sv``), an ideal stand-in of the analog blocks that
+follows the sequencer's outputs and is kept apart from the checks. The array
+samples the input when ``track`` falls, and its threshold is s/2 with ``half``
+high, plus s for every unit up and minus s for every unit down, plus an offset
+that the testbench sets for each frame. The loop takes the C11 level as s times
 the high halves of the p side less those of the n side, with halves 0 to 7 from
-``lvlp`` and ``lvln`` and halves 8 to 15 at rest. It samples the input only when
-``smp`` is high, is held at zero while ``frst`` is high, and decides ``v`` at
-the rising edge while ``len`` is high. The inputs are one in each coarse
-interval with both signs of residue (k s +- 20 mV), every coarse transition
-+-(j + 1/2) s +- 1 mV for j = 0 to 8, the three DC inputs of the specification,
-0 V, and the full-scale ends and beyond them (+-0.4999, +-0.5, +-0.6 and
-+-0.7 V). Each frame is checked for a code within 16 LSB16 of the ideal, k equal
-to the nearest level, the over-range flag, the cascade sum against the stand-in's
-own, the array controls (no unit up and down at once, nothing moved while
-tracking), the loop controls (no loop decision in reset, level common mode
-within one half of rest) and ``valid`` in clock 1 of the next frame.
+``lvlp`` and ``lvln`` and halves 8 to 15 at rest. It samples the input only
+when ``smp`` is high, is held at zero while ``frst`` is high, and decides ``v``
+at the rising edge while ``len`` is high.
 
-``tests/seq/seq_word.sv`` forces the second integrator and k inside the
-sequencer and checks the registered ``code``, ``coarse``, ``fine`` and ``ovr``
-against the formula of the Decimator section. It covers every 14-bit cascade sum
-with k from -8 to 8, and again with k = 8 and over-range. The serial multiplier
-that this design replaces gave the same codes for all of these inputs.
+The testbench applies one case a frame. The cases are:
 
-``tests/seq/seq_reset.sv`` asserts reset without a clock, releases it after four
-clocks, and counts unknown output bits at both edges over four frames.
-``benches/cosim/seq_cosim_check.cir`` runs the wrapper in ngspice for 130 us
-(two frames and the first clocks of a third) with k = 3 and a bit stream whose
-cascade sum is 56. It checks eight control edges to within 2 ns, and both codes
-must be logged by its end.
+* one input in each coarse interval with both signs of residue (k s +- 20 mV);
+* every coarse transition, +-(j + 1/2) s +- 1 mV for j = 0 to 8;
+* 0 V and the three DC inputs of the specification;
+* the full-scale ends and beyond them (+-0.4999, +-0.5, +-0.6 and +-0.7 V),
+  and -0.52, -0.535 and -0.62 V for the negative over-range;
+* residues of +-100 mV at k = -6, -3, 0, 3 and 6, with the array offset by
+  +-75 mV, and residues of +-95.6 mV (the worst decoding error) and +-75 mV;
+* five frames in which one decision is made unknown, each near its own
+  threshold: the first decision at 32 mV (k = 0), the third at 157 mV (k = 2),
+  the fourth at -157 mV (k = -2), and the ninth at 530 mV (k = 8) and at
+  -470 mV (k = -7).
 
-==================================================  =========================  =============================
+The frame of 21.3 mV is cut by a reset in clock 60 and converted again after
+it. The testbench counts its own clocks from each release of reset and tags
+every frame with its case when the frame ends. A result is due in clock 9 of
+the next frame. A ``valid`` anywhere else or with no result due, a missing
+``valid`` and a case with other than exactly one result are failures. A frame
+with no case (the last one) still owes a result, which is not checked.
+
+Each result is checked for:
+
+* ``code`` within 8 LSB16 of the ideal code (``code13`` within 1 LSB13), or
+  exactly the clipped end with over-range;
+* the word in real arithmetic from ``coarse`` and ``fine`` with G and F0 as
+  typed into the testbench, within 0.6 LSB16, which is the rounding and the
+  error of the fixed-point gain;
+* ``code13`` equal to ``code`` rounded as in the Decimator section;
+* k equal to the nearest level of the input less the offset, or the listed k
+  where a decision was unknown;
+* ``ovr`` as in the Decimator section;
+* the cascade sum against the bits that the loop gave, and 112 bits.
+
+At every rising edge after reset the testbench also checks that no output is
+unknown, the controls against the frame timing table, the array controls (no
+unit up and down at once, nothing moved while tracking), that the loop
+comparator is not clocked in reset and that the level common mode stays within
+one half of rest. An immediate assertion requires ``cmp`` to be known whenever
+``sen`` is high, and the run must see exactly one failure of it for each frame
+with an unknown decision.
+
+``tests/seq/seq_word.sv`` forces the counter, the second integrator, the held k
+and its over-range flag inside the sequencer, runs the nine clocks of the
+scaling, and checks ``code``, ``code13``, ``coarse``, ``fine``, ``ovr`` and
+``valid`` against the formulas of the Decimator section. The fine weight is
+typed into the test (87955, -33 and a shift of 16), so a wrong package fails.
+It covers every 14-bit cascade sum with k from -8 to 8, and again with k = 8
+and over-range.
+
+``tests/seq/seq_reset.sv`` asserts reset without a clock, releases it after
+four clocks, and counts unknown output bits at both edges over four frames of
+busy but defined inputs. It then drives the sequencer from ``analog_standin``
+with 213.4 mV and asserts reset inside clocks 4, 8, 11, 60 and 127 of a frame.
+After each release exactly one ``valid`` must come in the next 138 clocks, in
+clock 9 of the second frame, with k = 3 and ``code`` within 8 LSB16 of 13985,
+and ``wrong_results`` counts the failures. ``make seq-reset`` fails unless it
+is 0.
+
+``benches/cosim/seq_cosim_check.cir`` runs the wrapper in ngspice for 133 us
+(two frames and the first ten clocks of a third) with k = 3 and a bit stream
+whose cascade sum is 56. It checks eight control edges to within 2 ns, and both
+codes must be logged by its end.
+
+Two slips in the scaling were run against these testbenches on a copy of the
+design. ``FINE_GAIN`` 0.5% high (88395) gave 149 failures in ``seq_bench``
+(50 of them ``code``) and 245356 in ``seq_word``. The rounding constant without
+its 2^15 gave 41 failures in ``seq_bench`` (all ``word``) and 123858 in
+``seq_word``.
+
+==================================================  =========================  ===============================
 command                                             figure                     result
-==================================================  =========================  =============================
-``make -s -f mk/rtl.mk seq-bench``                  failures                   0 of 574 checks
+==================================================  =========================  ===============================
+``make -s -f mk/rtl.mk seq-bench``                  failures                   0 of 728 checks
 ``make -s -f mk/rtl.mk seq-word``                   failures                   0 of 294912 checks
-``make -s -f mk/rtl.mk seq-reset``                  unknown_outputs            0 of 1033 samples
-``make -s -f mk/rtl.mk seq-cosim-check``            cosim_errors, cosim_codes  0 and 2, in 0.84 s
+``make -s -f mk/rtl.mk seq-reset``                  unknown_outputs            0 of 3044 samples
+``make -s -f mk/rtl.mk seq-reset``                  wrong_results              0
+``make -s -f mk/rtl.mk seq-cosim-check``            cosim_errors, cosim_codes  0 and 2, in 1.35 s
+``make -s -f mk/rtl.mk seq-lint``                   warnings                   0
 ``python3 -m pytest tests/test_fine_weight.py``     tests                      16 passed, 1 expected failure
-``verilator --lint-only -Wall``, top ``sequencer``  warnings                   0
-==================================================  =========================  =============================
+``make -s -f mk/rtl.mk seq-cells``                  cells, flip-flops, area    786, 138, 12962 um2
+==================================================  =========================  ===============================
 
-``yosys -p "read_slang rtl/*.sv; synth -top sequencer; stat"`` gives 930 generic
-cells, 117 of them flip-flops. With the serial multiplier it gave 697 cells, 149 of
-them flip-flops.
+``make seq-cells`` maps the sequencer with Yosys (``read_slang``) onto the
+stock sg13g2_stdcell library at its typical corner (1.20 V, 25 C). The design
+with the combinational scaling gave 962 cells, 117 of them flip-flops, and
+14113 um2. The 21 added flip-flops are the 15-bit partial sum and the held k
+and flag.
