@@ -216,3 +216,48 @@ command                                             figure                     r
 ``yosys -p "read_slang rtl/*.sv; synth -top sequencer; stat"`` gives 930 generic
 cells, 117 of them flip-flops. With the serial multiplier it gave 697 cells, 149 of
 them flip-flops.
+
+Physical implementation
+-----------------------
+
+``benches/seq_flow.py`` takes the sequencer through the stock sg13g2_stdcell
+OpenROAD flow with the files in ``flow/`` (``make -f mk/rtl.mk flow`` runs it
+outside sign-off). Synthesis reads the SystemVerilog with slang. The die is
+230 um square with a 190 um core, because the power ring needs a core of at least
+100 um. The flow repairs both Liberty corners (slow: 1.08 V, 125 C; fast: 1.32 V,
+-40 C) with a hold margin of 0.1 ns. The tracks of Metal1 to Metal5 are put on the
+cells' 0.48 um by 0.42 um grid, and the global router's layer adjustment is 0.3,
+so that routing takes about a third of the stock time. The clock tree has
+clusters of at most 8 sinks, because the Liberty limits every fanout to 8.
+
+``flow/constraint.sdc`` holds the timing that the analog blocks set:
+
+==========  ==============================================  =====================
+port        launched by                                     input delay (max/min)
+==========  ==============================================  =====================
+cmp         falling ``clk`` edge (SAR comparator in p2)     50 ns / 2 ns
+v           rising ``clk`` edge (loop comparator in p1)     50 ns / 2 ns
+rst_n       rising ``clk`` edge                             10 ns
+==========  ==============================================  =====================
+
+Every output has an output delay of 20 ns and a load of 20 fF. The clock has
+1 ns of setup uncertainty and a 5% derate (0.95 early, 1.05 late). The
+uncertainty is kept off hold, because on hold it made the tree builder stop
+after 297 hold buffers.
+
+After the flow, ``flow/sta.tcl`` times the routed database with the flow's own
+extracted parasitics, with one corner's Liberty loaded at a time, and
+``flow/antenna.tcl`` checks antennas. The bench prints the worst setup and hold
+slack at each corner and the sum of detailed-route and antenna violations.
+
+==================  ==========  ==========
+figure              slow        fast
+==================  ==========  ==========
+setup slack         197.11 ns   198.25 ns
+hold slack          0.412 ns    0.172 ns
+==================  ==========  ==========
+
+These come from ``signoff sim signoff/rakezoom.toml seq_flow`` on the sequencer
+with the combinational output scaling (1332 cells after the flow's synthesis,
+17711 um2 of cells). The route had no violation, and the run took 367 s of CPU
+with the flow on one thread.

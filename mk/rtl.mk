@@ -3,7 +3,7 @@ VVP      ?= vvp
 
 RTL_SOURCES := rtl/fine_weight_pkg.sv rtl/sar_search.sv rtl/sequencer.sv
 
-.PHONY: rtl seq-bench seq-reset seq-word seq-cosim-check fine-weight
+.PHONY: rtl seq-bench seq-reset seq-word seq-cosim-check fine-weight flow
 
 rtl: build/rtl/seq_cosim.vvp build/rtl/sar_ramp_top.vvp
 
@@ -46,3 +46,7 @@ seq-cosim-check: build/rtl/seq_cosim.vvp
 	@grep -q '^cosim_errors = 0$$' build/seq/cosim/ngspice.log
 	@awk '$$2 == 3 && $$3 == 56 && $$4 == 12363 && $$5 == 0 { good++ } \
 	     END { print "cosim_codes = " good + 0; exit good != 2 }' build/seq/cosim/codes.txt
+
+# sequencer through the stock OpenROAD flow, outside signoff
+flow:
+	python3 benches/seq_flow.py
