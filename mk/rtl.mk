@@ -6,7 +6,7 @@ VERILATOR ?= verilator
 RTL_SOURCES := rtl/fine_weight_pkg.sv rtl/sar_search.sv rtl/sequencer.sv
 STANDIN     := tests/seq/analog_standin.sv
 
-.PHONY: rtl seq-bench seq-reset seq-word seq-cosim-check seq-lint seq-cells fine-weight
+.PHONY: rtl seq-bench seq-reset seq-word seq-cosim-check seq-lint seq-cells fine-weight flow
 
 rtl: build/rtl/seq_cosim.vvp build/rtl/sar_ramp_top.vvp
 
@@ -69,3 +69,7 @@ seq-cosim-check: build/rtl/seq_cosim.vvp
 	@grep -q '^cosim_errors = 0$$' build/seq/cosim/ngspice.log
 	@awk '$$2 == 3 && $$3 == 56 && $$4 == 12363 && $$5 == 0 { good++ } \
 	     END { print "cosim_codes = " good + 0; exit good != 2 }' build/seq/cosim/codes.txt
+
+# sequencer through the stock OpenROAD flow, outside signoff
+flow:
+	python3 benches/seq_flow.py
