@@ -21,7 +21,7 @@ FRAME_CLOCKS = 128
 RESET_NS = 3300.0
 # the clock in which reset ends is clock 0 of frame 0
 FRAME_START_NS = 3000.0
-CODE_CLOCKS = 3
+CODE_CLOCKS = 11
 SUPPLY_RAMP_NS = 1000.0
 SOURCE_OHMS = 20e3
 LSB12_PER_LSB16 = 16.0

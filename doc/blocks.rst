@@ -29,7 +29,7 @@ clocks      coarse stage                        fine stage
 16 to 127   ``track`` high again                112 modulator cycles, the loop
                                                 comparator decides in p1 from
                                                 clock 17 on (``len`` high)
-1           code of the frame before, ``valid`` high
+9           code of the frame before, ``valid`` high
 ==========  ======================================================================
 
 Coarse search

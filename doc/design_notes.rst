@@ -404,8 +404,10 @@ dropped it. ``clear`` now resets only ``up`` and ``dn``.
 **Output latency.** A serial multiplier for the fine weight delivered the code
 in clock 19 of the next frame, which made every transistor-level run simulate
 19 more clocks. A canonical-signed-digit constant multiplication, registered at
-the end of clock 0, gives the code in clock 1. It was checked against the serial
-result for every fine value and k.
+the end of clock 0, gave the code in clock 1, at about 500 of the 962 cells.
+The scaling is now serial again, one radix-4 digit of the weight a clock in
+clocks 0 to 8 while the decimator is idle, so the code comes in clock 9 (786
+cells) and the converter testbench runs 11 clocks past the frame where it ran 3.
 
 **Loop overload above 0.875 of full scale.** The ideal second-order loop
 overloads above a fine input of 0.875 and then decodes up to 291 LSB16 wrong.
