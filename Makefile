@@ -9,7 +9,7 @@ include mk/rtl.mk
 include mk/layout.mk
 include mk/crossed.mk
 
-.PHONY: all setup tools convert sim test unit signoff pending clean
+.PHONY: all setup tools convert sim test unit signoff pending datasheet clean
 
 all: rtl
 
@@ -37,6 +37,13 @@ unit: setup rtl
 
 signoff: setup rtl
 	signoff run $(CONFIG)
+
+# datasheet table and plots from a finished run: make datasheet RUN="CI run at commit ..."
+SPEC ?= build/signoff/rakezoom/spec
+datasheet:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/datasheet.py $(SPEC) --run "$(RUN)"
+	$(PYTHON) scripts/datasheet_plots.py $(SPEC)
 
 pending:
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
