@@ -2,12 +2,14 @@ CONFIG  ?= signoff/rakezoom.toml
 BENCH   ?= ota1_ac
 CORNER  ?= tt
 VIN_MV  ?= 21.3
+LEVEL   ?= model
 PYTHON  ?= python3
 export TMPDIR := /tmp
 
 include mk/rtl.mk
 include mk/layout.mk
 include mk/crossed.mk
+include mk/model.mk
 
 .PHONY: all setup tools convert sim test unit signoff pending clean
 
@@ -15,7 +17,7 @@ all: rtl
 
 # tools the machine must have; pytest comes from PyPI
 tools:
-	@for tool in ngspice iverilog vvp yosys klayout signoff; do \
+	@for tool in ngspice iverilog vvp verilator yosys klayout signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -f /usr/local/lib/ngspice/ivlng.vpi || { echo "missing ngspice's ivlng.vpi" >&2; exit 1; }
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "missing PDK_ROOT/ihp-sg13g2" >&2; exit 1; }
@@ -23,9 +25,16 @@ tools:
 setup: tools
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
 
-# one conversion of a DC input at typical, printing the code
+# one conversion of a DC input at typical, printing the code: on the model with
+# nominal figures, or on transistors (LEVEL=transistor), printing the frame clock
 convert: setup rtl
-	signoff sim $(CONFIG) convert --corner tt --at vin_mv=$(VIN_MV)
+ifeq ($(LEVEL),transistor)
+	$(PYTHON) scripts/watch_convert.py $(CONFIG) $(VIN_MV)
+else ifeq ($(LEVEL),model)
+	$(PYTHON) benches/model.py convert $(VIN_MV)
+else
+	@echo "LEVEL must be model or transistor" >&2; exit 1
+endif
 
 # one bench at one corner
 sim: setup rtl
@@ -33,7 +42,7 @@ sim: setup rtl
 
 unit: setup rtl
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) -s seq-word seq-cosim-check
+	$(MAKE) -s seq-word seq-cosim-check model-lint
 
 signoff: setup rtl
 	signoff run $(CONFIG)

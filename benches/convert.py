@@ -14,6 +14,7 @@ import shutil
 import sys
 
 import coreloads
+import model
 import spicerun
 
 PERIOD_NS = 500.0
@@ -153,6 +154,18 @@ meas tran iref avg i(vrefs) from={FRAME_START_NS:.0f}n to={frame_start_ns(1):.0f
 """
 
 
+def agreement(rows, frames, work, header, netlist, temp_c):
+    """Model code less transistor code of each frame, in LSB12, with block figures of this run."""
+    script = model.parameter_script()
+    params = script.measure(work, header, netlist, temp_c)
+    differences = []
+    for index, (row, (vin_mv, common)) in enumerate(zip(rows, frames)):
+        modelled = model.model_code(vin_mv, common, params, pathlib.Path(work) / "model")
+        print(f"model frame {index}: k {modelled['k']}, fine {modelled['fine']}, code {modelled['code']}")
+        differences.append((modelled["code"] - row["code"]) / LSB12_PER_LSB16)
+    return worst(differences)
+
+
 def run(frames):
     root = pathlib.Path.cwd()
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -175,6 +188,9 @@ def run(frames):
     print(f"error_lsb12 = {worst(errors):.3f}")
     print(f"power_uw = {abs(measure(log, 'idda')) * vdd * 1e6:.2f}")
     print(f"vref_power_uw = {abs(measure(log, 'iref')) * vref * 1e6:.2f}")
+    agree = agreement(rows, frames, work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                      float(os.environ["SIGNOFF_TEMP"]))
+    print(f"agree_lsb12 = {agree:.3f}")
     spicerun.print_cpu()
 
 
@@ -187,7 +203,7 @@ def main(argv):
             run([(float(os.environ["SIGNOFF_VIN_MV"]), 0.5)])
         else:
             run(EDGE_FRAMES)
-    except (ConvertError, spicerun.SpiceError, KeyError, ValueError, OSError) as problem:
+    except (ConvertError, spicerun.SpiceError, model.ModelError, KeyError, ValueError, OSError) as problem:
         print(f"convert: {problem}", file=sys.stderr)
         return 1
     return 0

@@ -116,3 +116,41 @@ def test_missing_netlist_fails(tmp_path):
     with pytest.raises(OSError):
         convert.deck("header.spice", str(tmp_path / "none.spice"), pathlib.Path("/r"), convert.EDGE_FRAMES,
                      "seq.vvp")
+
+
+class FakeParameters:
+    """Stands in for the parameter script: the nominal figures of the test case, and their writer."""
+
+    def __init__(self, path):
+        self.path = path
+        self.measured = []
+
+    def measure(self, folder, header, netlist, temp_c):
+        self.measured.append((folder, header, netlist, temp_c))
+        return {name: float(value) for name, value in
+                (line.split(" = ") for line in self.path.read_text().splitlines() if not line.startswith("#"))}
+
+    def write(self, path, params):
+        pathlib.Path(path).write_text("".join(f"{name} = {value!r}\n" for name, value in params.items()))
+
+
+def test_agreement_is_model_less_transistor(tmp_path, monkeypatch):
+    fake = FakeParameters(pathlib.Path(__file__).parent / "cases" / "model_params_ideal.txt")
+    monkeypatch.setattr(convert.model, "parameter_script", lambda: fake)
+    # transistor codes 8 LSB16 above and 32 below the model's -25368 and 1396
+    codes = tmp_path / "codes.txt"
+    codes.write_text("0 -6 -583 -25360 0\n1 0 1016 1428 0\n")
+    rows = convert.read_codes(codes, 2)
+    agree = convert.agreement(rows, [(-387.1, 0.5), (21.3, 0.5)], tmp_path, "h.spice", "n.spice", 27.0)
+    assert agree == -2.0
+    assert fake.measured == [(tmp_path, "h.spice", "n.spice", 27.0)]
+    codes.write_text("0 -6 -583 -25400 0\n")
+    agree = convert.agreement(convert.read_codes(codes, 1), [(-387.1, 0.5)], tmp_path, "h", "n", 27.0)
+    assert agree == 2.0
+
+
+def test_agreement_without_frames_fails(tmp_path, monkeypatch):
+    fake = FakeParameters(pathlib.Path(__file__).parent / "cases" / "model_params_ideal.txt")
+    monkeypatch.setattr(convert.model, "parameter_script", lambda: fake)
+    with pytest.raises(convert.ConvertError):
+        convert.agreement([], [], tmp_path, "h", "n", 27.0)

@@ -31,6 +31,8 @@ module seq_cosim (
     logic               valid;
     int                 frame;
     int                 file;
+    int                 progress;
+    int                 started;
 
     assign {clk, rst_n, cmp, v} = in;
     assign sar    = {track, half, sen, up, dn};
@@ -40,8 +42,21 @@ module seq_cosim (
     sequencer dut (.*);
 
     initial begin
-        frame = 0;
-        file  = $fopen("codes.txt", "w");
+        frame   = 0;
+        started = 0;
+        file    = $fopen("codes.txt", "w");
+    end
+
+    // the frame clock in progress.txt, so that a long run can be followed
+    always @(posedge clk) begin
+        if (rst_n && dut.count == 7'd127)
+            started <= started + 1;
+        progress = $fopen("progress.txt", "w");
+        if (rst_n)
+            $fdisplay(progress, "clock %0d of frame %0d", dut.count, started);
+        else
+            $fdisplay(progress, "reset");
+        $fclose(progress);
     end
 
     always @(posedge clk) begin
