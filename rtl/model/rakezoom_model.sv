@@ -416,10 +416,19 @@ module rakezoom_model (
     // integrators, differential outputs, stage 2 taking x1 as it stood through p1
     real x1;
     real x2;
+    real peak_x1;
+    real peak_x2;
+    int  clipped;
+
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
 
     always @(negedge clk) begin : integrators
         real q1;
         real q2;
+        real next_x1;
+        real next_x2;
         if (frst) begin
             x1 <= 0.0;
             x2 <= 0.0;
@@ -428,12 +437,25 @@ module rakezoom_model (
             q1 = feedback_charge(c12, v) + sigma_q1 * gaussian();
             if (smp)
                 q1 += c11_p_total * inp - c11_p_high * vref - (c11_n_total * inn - c11_n_high * vref);
-            x1 <= integrate(x1, q1, ci1, cs1, ota1_gain, tau1, ota1_slew, ota1_swing);
+            next_x1 = integrate(x1, q1, ci1, cs1, ota1_gain, tau1, ota1_slew, ota1_swing);
 
             q2 = c21 * x1 + feedback_charge(c22, v) + sigma_q2 * gaussian();
-            x2 <= integrate(x2, q2, ci2, cs2, ota2_gain, tau2, ota2_slew, ota2_swing);
+            next_x2 = integrate(x2, q2, ci2, cs2, ota2_gain, tau2, ota2_slew, ota2_swing);
+
+            if (magnitude(next_x1) >= ota1_swing || magnitude(next_x2) >= ota2_swing)
+                clipped <= clipped + 1;
+            if (magnitude(next_x1) > peak_x1)
+                peak_x1 <= magnitude(next_x1);
+            if (magnitude(next_x2) > peak_x2)
+                peak_x2 <= magnitude(next_x2);
+            x1 <= next_x1;
+            x2 <= next_x2;
         end
     end
+
+    final
+        $display("model: largest |x1| %.1f mV (swing %.1f), |x2| %.1f mV (swing %.1f), %0d cycles clipped",
+                 peak_x1 * 1e3, ota1_swing * 1e3, peak_x2 * 1e3, ota2_swing * 1e3, clipped);
 
     // loop comparator at the start of p1; vset holds v high, and the latch keeps it so
     // until the first decision
@@ -457,6 +479,9 @@ module rakezoom_model (
         decision = 1'b1;
         x1       = 0.0;
         x2       = 0.0;
+        peak_x1  = 0.0;
+        peak_x2  = 0.0;
+        clipped  = 0;
         q_vx     = 0.0;
         q_vr     = 0.0;
 
