@@ -451,3 +451,27 @@ came out the same, with vx - vr within 0.15 mV of the run at trtol 1. The
 flip was not met again, so no circuit fault was found there. Each change of
 v in clocks 16 to 23 at tt falls 16.4 ns after the rising clock edge, where p1 gated by len
 clocks the loop comparator, so the loop comparator is clocked when v moves.
+
+Model
+-----
+
+**Model too slow in Icarus.** The first model took 25 ms of CPU a frame, so
+the 2048 frames of the SNR record took 51 s. Every clock summed the 32 C11
+halves through a function call per half, and every noise draw ran a 64-bit
+xorshift generator written in SystemVerilog. The level sums are now formed
+when the levels move, once a frame, and the draws come from the simulator's
+own ``$dist_normal``, three a cycle (one for each integrator and one for the
+loop comparator). A frame with noise now
+takes about 4 ms, of which the sequencer takes 1.2 ms.
+
+**Neighbouring seeds drew the same noise.** With seeds 8 and 9, two DC runs
+of 12 frames gave the same fine results in their first nine frames, because
+the first draws of ``$dist_normal`` follow its seed closely. The model now
+multiplies the seed by 0x9e3779b1 before it draws.
+
+**Strings in Icarus.** A ``case`` on a string matched its first item for
+every name in Icarus 13, and a function cannot take an ``inout`` argument
+there. The parameter names are found by comparing them in a loop.
+
+**Lint comment taken as a pragma.** Verilator read a comment that began with
+its own name as a malformed pragma and stopped. The comment was reworded.

@@ -48,17 +48,17 @@ Findings
        and the SNR falls to 72.4 dB.
      - serious
      - The SNR model applies the same unit-weight calibration as the INL model.
-     - snr (model, not built yet)
+     - model_snr, which prints the SNR with and without the calibration
    * - R5
      - The noise budget was totalled at 27 C and on no stated word, so 80 dB is
        lost at 125 C.
      - serious
      - The budget is totalled at ss_hot, and SNR is judged on code[15:0].
-     - snr and snr_stretch at every corner (model, not built yet)
+     - snr and snr_stretch at every corner (model_snr)
    * - R6
      - The CPU budget did not add up and left out the planted faults.
      - serious
-     - convert and convert_edge are command benches that will compare the model
+     - convert and convert_edge are command benches that compare the model
        on the same run, faults aim only at short rows, and the deck was timed
        on one frame first.
      - CPU table in the README, from the CI run

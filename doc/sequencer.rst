@@ -151,7 +151,10 @@ Co-simulation
 
 ``benches/cosim/seq_cosim.sv`` wraps the sequencer for ngspice's d_cosim with
 Icarus (``simulation="ivlng"``) and appends ``frame k fine code ovr`` to
-``codes.txt`` in the working folder at every ``valid``. d_cosim takes the ports
+``codes.txt`` in the working folder at every ``valid``. At every rising clock
+edge it rewrites ``progress.txt`` there with the frame and the clock of the
+sequencer's counter, which ``make convert LEVEL=transistor`` prints while
+ngspice runs. d_cosim takes the ports
 in declaration order, each from its top bit down. The Icarus shim keeps one
 32-bit word for each port and hangs on a wider one, so the 39 outputs are split
 over three ports (19, 16 and 4 bits) and the input is one 4-bit port

@@ -24,8 +24,8 @@ clocks. A SystemVerilog sequencer runs the frame and decimates the bitstream.
 ## Results
 
 Every figure below is from the schematic (transistors of the kit with
-estimated wire loads) unless it says extracted. The model is not built yet.
-Each figure is the worst over the corners named. The runs are:
+estimated wire loads) unless it says extracted or model. Each figure is the
+worst over the corners named. The runs are:
 
 - CI run A: `.ci/run` on a clean clone of commit 8d8cd93, stopped by hand
   after the ramp and the amplifier benches, because its converter frames showed
@@ -37,6 +37,9 @@ Each figure is the worst over the corners named. The runs are:
 - CI run C: the `.ci/run` of commit dcaea18, whose converter circuit and
   amplifiers are those of this commit. The benches now add the coarse core's
   wire loads by name, with the values its schematic carried then.
+- Runs D: `signoff sim` of model_snr at every corner and model_trim at tt, on
+  the real-number model with the nominal block figures of
+  `benches/blockparams_stub.py`, which simulates nothing (doc/model.rst).
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
@@ -51,6 +54,9 @@ Each figure is the worst over the corners named. The runs are:
 | ota2_pm | at least 60 deg | 79.9 deg | ff_cold | B |
 | cm_start | at most 25 mV | 10.5 mV | ss_cold, 16 clocks after power-up | B |
 | seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | Icarus | A |
+| snr | at least 74 dB | 79.87 dB (75.97 dB without the calibration); 80.01 to 80.62 dB at the other corners | model, stub figures; ss_hot | D |
+| snr_stretch | at least 80 dB | 79.87 dB, missed | model, stub figures; ss_hot | D |
+| offset_trimmed | within +-1 mV | -0.031 mV | model, stub figures; tt | D |
 
 The drawn coarse core (signoff/sar_core.toml, kind analog) is clean in the
 kit's KLayout DRC and matches in LVS. Its extracted netlist gives an end-level
@@ -69,7 +75,11 @@ the C11 levels move the first integrator's virtual ground with the input common
 mode; convert_edge converts at the low end of the input common-mode range for
 the same reason.
 
-Not met or not built, and listed in `signoff/pending`: snr and inl (model),
+The model's figures stand for the model's equations only until the
+block-parameter script replaces the stub. model_inl stops in every mismatch
+sample with the stub, whose units do not differ.
+
+Not met or not built, and listed in `signoff/pending`: inl (model),
 model_agrees_dc and model_agrees_edge (model), the sequencer's flow rows, the
 coarse residue on the extracted core, the datasheet, the planted fault that
 moves a model figure, the three amplifier repairs and the C21 unit that were withdrawn, the
@@ -77,8 +87,8 @@ converter deck's time and the CI time (below). CI prints the list.
 
 ### CPU time
 
-`cpu_s`, printed by the command benches, is the CPU time of their ngspice runs,
-with most of the eight cores busy.
+`cpu_s`, printed by the command benches, is the CPU time of their ngspice and
+Icarus runs, with most of the eight cores busy.
 
 | bench | runs | CPU a run | run |
 |---|---|---|---|
@@ -87,6 +97,7 @@ with most of the eight cores busy.
 | convert | 3 | 2197 to 2221 s (C); 2617 to 2621 s with C21 of sixteen units (B) | |
 | convert_edge | 4 | 2155 to 2374 s, 3397 s over two settings at ss_hot (C); 2603 to 2616 s with C21 of sixteen units (B) | |
 | ota1_ac, ota2_ac, cm_start | 4 each | under a minute each | B |
+| model_snr, model_trim | 4, 1 | 13 to 20 s and 9 s, Icarus alone, since the stub simulates nothing | D |
 
 `.ci/run` took 96 min on 8 cores in run C, against the 45 min aimed at, and
 the ramp alone took about 36 min of run A. Power-up and one frame take 2200
@@ -101,12 +112,14 @@ stands open there too.
 The project needs the `signoff` command, which judges every row: only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed is on the pending list. The machine must also have ngspice 45 with
-d_cosim and Icarus's ivlng, Icarus Verilog, Yosys, KLayout and the IHP SG13G2
+d_cosim and Icarus's ivlng, Icarus Verilog, Verilator, Yosys, KLayout and the IHP SG13G2
 PDK under `PDK_ROOT`.
 
 | command | what it does |
 |---|---|
-| `make convert` | one conversion of 21.3 mV at typical on transistors, printing the code (`VIN_MV=` to change it) |
+| `make convert` | one conversion of 21.3 mV on the model with nominal figures, printing the code (`VIN_MV=` to change it) |
+| `make convert LEVEL=transistor` | the same conversion on transistors at typical through `signoff sim`, printing the frame clock while it runs (about 40 min) |
+| `make model-lint` | Verilator's lint of the model, alone and with the sequencer |
 | `make test` | unit tests, the sequencer benches, `signoff run` on signoff/sar_core.toml and signoff/rakezoom.toml, then the pending list |
 | `make sim BENCH=ota1_ac CORNER=ss_cold` | one bench at one corner |
 | `make layout` | the coarse core's GDS from layout/sar_core.py (`make layout-picture` redraws doc/sar_core_layout.png) |
@@ -124,6 +137,8 @@ Both `make convert` and `make test` install what they need from PyPI
 - doc/blocks_sar.rst and doc/blocks_ota.rst: the coarse stage with its layout,
   and the integrator amplifiers
 - doc/sequencer.rst: the sequencer
+- doc/model.rst: the real-number model, its noise, the unit-weight
+  calibration and the model benches
 - doc/design_review.rst: the review of the plan and of the built design, and
   what covers each finding
 - doc/design_notes.rst: design failures met while building, with cause and
