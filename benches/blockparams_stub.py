@@ -109,10 +109,10 @@ def measure(folder, header, netlist, temp_c):
     return params
 
 
-def write(path, params):
+def write(path, params, source="the stub of benches/blockparams.py"):
     if sorted(params) != sorted(NAMES):
         raise ParameterError(f"parameters differ from the interface: {sorted(set(params) ^ set(NAMES))}")
-    lines = ["# STUB of benches/blockparams.py: nominal figures, not simulated"]
+    lines = [f"# written by {source}: nominal figures, not simulated"]
     lines += [f"# estimated: {name}" for name in ESTIMATED]
     lines += [f"{name} = {params[name]:.9g}" for name in NAMES]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
@@ -149,7 +149,7 @@ def main(argv):
     netlist.parent.mkdir(exist_ok=True)
     netlist.write_text((ROOT / "spice" / "sar_dac.spice").read_text())
     params = measure(netlist.parent, netlist, netlist, temps[corner])
-    write(argv[1], params)
+    write(argv[1], params, f"python3 benches/blockparams_stub.py {argv[1]} {corner}")
     return 0
 
 

@@ -66,7 +66,7 @@ def seed(record):
 
 def build(folder):
     """Compile the sequencer, the model and its testbench into folder/model.vvp."""
-    vvp = pathlib.Path(folder) / "model.vvp"
+    vvp = pathlib.Path(folder).resolve() / "model.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *[str(ROOT / source) for source in SOURCES]],
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if result.returncode != 0:
@@ -98,7 +98,8 @@ def read_results(path, frames):
 
 def simulate(folder, vvp, params, name, frames, noise, noise_seed, stimulus, common_v=COMMON_V):
     """Run the model for frames frames of stimulus (plusargs) and return its rows."""
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(folder).resolve()
+    params = pathlib.Path(params).resolve()
     results = folder / f"{name}.txt"
     if results.exists():
         results.unlink()
@@ -254,8 +255,8 @@ def main(argv):
             convert(argv[2:])
         else:
             bench(argv[1])
-    except (ModelError, calibration.CalibrationError, adc_measure.MeasureError, KeyError, ValueError,
-            OSError) as problem:
+    except (ModelError, calibration.CalibrationError, adc_measure.MeasureError, spicerun.SpiceError, KeyError,
+            ValueError, OSError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1
     return 0
