@@ -154,3 +154,35 @@ def test_agreement_without_frames_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(convert.model, "parameter_script", lambda: fake)
     with pytest.raises(convert.ConvertError):
         convert.agreement([], [], tmp_path, "h", "n", 27.0)
+
+
+def test_run_prints_the_agreement_after_the_frame(tmp_path, monkeypatch, capsys):
+    root = pathlib.Path(__file__).resolve().parents[1]
+    (tmp_path / "build" / "rtl").mkdir(parents=True)
+    (tmp_path / "build" / "rtl" / "seq_cosim.vvp").write_text("")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "spiceinit").write_text((root / "benches" / "spiceinit").read_text())
+    work = tmp_path / "run"
+    work.mkdir()
+    cells = work / "cells.spice"
+    cells.write_text(".subckt ota1 a b\n.ends ota1\n")
+
+    def frame(folder, name, deck, attempts):
+        deck(attempts[0])
+        (pathlib.Path(folder) / "codes.txt").write_text("0 0 1038 1393 0\n")
+        return "idda = -6.3e-05\niref = -1.1e-05\n"
+
+    fake = FakeParameters(root / "tests" / "cases" / "model_params_ideal.txt")
+    monkeypatch.setattr(convert.model, "parameter_script", lambda: fake)
+    monkeypatch.setattr(convert.spicerun, "run", frame)
+    monkeypatch.chdir(tmp_path)
+    for name, value in {"SIGNOFF_DIR": work, "SIGNOFF_VDD": "1.2", "SIGNOFF_VREF": "1.0", "SIGNOFF_TEMP": "27",
+                        "SIGNOFF_HEADER": work / "header.spice", "SIGNOFF_NETLIST": cells}.items():
+        monkeypatch.setenv(name, str(value))
+    convert.run([(21.3, 0.5)])
+    out = capsys.readouterr().out
+    # the ideal blocks give 1396 for 21.3 mV, 3 LSB16 above the frame's 1393
+    assert "error_lsb12 = -0.182" in out
+    assert "model frame 0: k 0, fine 1040, code 1396" in out
+    assert "agree_lsb12 = 0.188" in out
+    assert out.rstrip().splitlines()[-1].startswith("cpu_s = ")

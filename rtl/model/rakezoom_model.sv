@@ -327,7 +327,7 @@ module rakezoom_model (
             $display("model: noise drawn from seed %0d, sized from the parameters at %.1f K", seed, temp_k);
             $display("model: input-referred a cycle, kT/C of C11 and C12 %.2f uV, ota1 %.2f uV rms",
                      ktc_input * 1e6, ota1_input * 1e6);
-            $display("model: estimate a code after the CoI (%.4f), %.2f uV rms without the loop's quantisation",
+            $display("model: estimated noise of a code, %.4f of a cycle's after the CoI, %.2f uV rms before the loop's quantisation",
                      coi_factor, per_code * 1e6);
             $display("model: comparators %.3f mV (SAR) and %.3f mV (loop) rms a decision",
                      sar_cmp_noise * 1e3, loop_cmp_noise * 1e3);
