@@ -263,16 +263,17 @@ from the model with those figures (``signoff sim``, one run each).
 ==========  ======  ===========  ======================  ======
 bench       corner  figure       value                   cpu_s
 ==========  ======  ===========  ======================  ======
-model_snr   tt      snr_db       80.01 (raw 77.18)       13
-model_snr   ss_hot  snr_db       79.87 (raw 75.97)       13
+model_snr   tt      snr_db       80.23 (raw 77.48)       16
+model_snr   ss_hot  snr_db       79.70 (raw 75.83)       16
 model_snr   ss_cold snr_db       80.62 (raw 77.65)       19
 model_snr   ff_cold snr_db       80.57 (raw 77.99)       20
 model_trim  tt      offset_mv    -0.0305 (raw -0.0305)   9
+model_trim  ss_hot  offset_mv    -0.0147 (raw -0.0147)   9
 ==========  ======  ===========  ======================  ======
 
 model_inl stops in every mismatch sample with the stub, because its units do
 not differ, so the INL row has no figure yet. Run by hand without a sample, on
-the nominal figures, the same record gave -0.428 LSB13 after the calibration
-and 0.558 LSB13 without it. The three DC inputs of the specification give the
+the nominal figures, the same record gave -0.505 LSB13 after the calibration
+and 0.564 LSB13 without it, which is the noise of means of four frames. The three DC inputs of the specification give the
 codes -25368, 1393 and 29268 with the nominal figures (``make convert``), and
 the transistors gave the same three codes at tt in CI run C of the README.

@@ -37,7 +37,7 @@ worst over the corners named. The runs are:
 - CI run C: the `.ci/run` of commit dcaea18, whose converter circuit and
   amplifiers are those of this commit. The benches now add the coarse core's
   wire loads by name, with the values its schematic carried then.
-- Runs D: `signoff sim` of model_snr at every corner and model_trim at tt, on
+- Runs D: `signoff sim` of model_snr at every corner and model_trim at tt and ss_hot, on
   the real-number model with the nominal block figures of
   `benches/blockparams_stub.py`, which simulates nothing (doc/model.rst).
 
@@ -54,9 +54,9 @@ worst over the corners named. The runs are:
 | ota2_pm | at least 60 deg | 79.9 deg | ff_cold | B |
 | cm_start | at most 25 mV | 10.5 mV | ss_cold, 16 clocks after power-up | B |
 | seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | Icarus | A |
-| snr | at least 74 dB | 79.87 dB (75.97 dB without the calibration); 80.01 to 80.62 dB at the other corners | model, stub figures; ss_hot | D |
-| snr_stretch | at least 80 dB | 79.87 dB, missed | model, stub figures; ss_hot | D |
-| offset_trimmed | within +-1 mV | -0.031 mV | model, stub figures; tt | D |
+| snr | at least 74 dB | 79.70 dB (75.83 dB without the calibration); 80.23 to 80.62 dB at the other corners | model, stub figures; ss_hot | D |
+| snr_stretch | at least 80 dB | 79.70 dB, missed | model, stub figures; ss_hot | D |
+| offset_trimmed | within +-1 mV | -0.031 mV | model, stub figures; tt, ss_hot | D |
 
 The drawn coarse core (signoff/sar_core.toml, kind analog) is clean in the
 kit's KLayout DRC and matches in LVS. Its extracted netlist gives an end-level
@@ -97,7 +97,7 @@ Icarus runs, with most of the eight cores busy.
 | convert | 3 | 2197 to 2221 s (C); 2617 to 2621 s with C21 of sixteen units (B) | |
 | convert_edge | 4 | 2155 to 2374 s, 3397 s over two settings at ss_hot (C); 2603 to 2616 s with C21 of sixteen units (B) | |
 | ota1_ac, ota2_ac, cm_start | 4 each | under a minute each | B |
-| model_snr, model_trim | 4, 1 | 13 to 20 s and 9 s, Icarus alone, since the stub simulates nothing | D |
+| model_snr, model_trim | 4, 2 | 16 to 20 s and 9 s, Icarus alone, since the stub simulates nothing | D |
 
 `.ci/run` took 96 min on 8 cores in run C, against the 45 min aimed at, and
 the ramp alone took about 36 min of run A. Power-up and one frame take 2200
