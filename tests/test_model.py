@@ -189,3 +189,32 @@ def test_mismatch_sample_without_spread_fails(monkeypatch):
         model.check_spread(spread_params([38e-15] * 8, [50e-15] * 16))
     monkeypatch.setenv("SIGNOFF_SEED", "")
     model.check_spread(spread_params([38e-15] * 8, [50e-15] * 16))
+
+
+class NominalParameters:
+    """Stands in for the parameter script with the nominal test case."""
+
+    def measure(self, folder, header, netlist, temp_c):
+        return {name: float(value) for name, value in
+                (line.split(" = ") for line in NOMINAL.read_text().splitlines() if not line.startswith("#"))}
+
+    def write(self, path, params):
+        pathlib.Path(path).write_text("".join(f"{name} = {value!r}\n" for name, value in params.items()))
+
+
+@pytest.mark.parametrize("kind, figures", [("snr", ["snr_db", "snr_raw_db"]),
+                                           ("inl", ["inl_lsb13", "inl_raw_lsb13", "c11_spread_pct"]),
+                                           ("trim", ["offset_mv", "offset_raw_mv"])])
+def test_bench_prints_its_figures_and_cpu(tmp_path, monkeypatch, capsys, kind, figures):
+    monkeypatch.setattr(model, "parameter_script", lambda: NominalParameters())
+    for name, value in [("CALIBRATION_FRAMES", 384), ("SNR_FRAMES", 256), ("SNR_BIN", 3), ("INL_FRAMES", 128),
+                        ("TRIM_FRAMES", 4), ("TRIM_RAMP_FRAMES", 32)]:
+        monkeypatch.setattr(model, name, value)
+    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                        "SIGNOFF_TEMP": "27", "SIGNOFF_SEED": ""}.items():
+        monkeypatch.setenv(name, str(value))
+    model.bench(kind)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    for figure in figures + ["cpu_s"]:
+        assert math.isfinite(float(printed[figure]))
+    assert (tmp_path / "params.txt").is_file() and (tmp_path / "weights.txt").is_file()
