@@ -116,3 +116,73 @@ def test_missing_netlist_fails(tmp_path):
     with pytest.raises(OSError):
         convert.deck("header.spice", str(tmp_path / "none.spice"), pathlib.Path("/r"), convert.EDGE_FRAMES,
                      "seq.vvp")
+
+
+class FakeParameters:
+    """Stands in for the parameter script: the nominal figures of the test case, and their writer."""
+
+    def __init__(self, path):
+        self.path = path
+        self.measured = []
+
+    def measure(self, folder, header, netlist, temp_c):
+        self.measured.append((folder, header, netlist, temp_c))
+        return {name: float(value) for name, value in
+                (line.split(" = ") for line in self.path.read_text().splitlines() if not line.startswith("#"))}
+
+    def write(self, path, params):
+        pathlib.Path(path).write_text("".join(f"{name} = {value!r}\n" for name, value in params.items()))
+
+
+def test_agreement_is_model_less_transistor(tmp_path, monkeypatch):
+    fake = FakeParameters(pathlib.Path(__file__).parent / "cases" / "model_params_ideal.txt")
+    monkeypatch.setattr(convert.model, "parameter_script", lambda: fake)
+    # transistor codes 8 LSB16 above and 32 below the model's -25368 and 1396
+    codes = tmp_path / "codes.txt"
+    codes.write_text("0 -6 -583 -25360 0\n1 0 1016 1428 0\n")
+    rows = convert.read_codes(codes, 2)
+    agree = convert.agreement(rows, [(-387.1, 0.5), (21.3, 0.5)], tmp_path, "h.spice", "n.spice", 27.0)
+    assert agree == -2.0
+    assert fake.measured == [(tmp_path, "h.spice", "n.spice", 27.0)]
+    codes.write_text("0 -6 -583 -25400 0\n")
+    agree = convert.agreement(convert.read_codes(codes, 1), [(-387.1, 0.5)], tmp_path, "h", "n", 27.0)
+    assert agree == 2.0
+
+
+def test_agreement_without_frames_fails(tmp_path, monkeypatch):
+    fake = FakeParameters(pathlib.Path(__file__).parent / "cases" / "model_params_ideal.txt")
+    monkeypatch.setattr(convert.model, "parameter_script", lambda: fake)
+    with pytest.raises(convert.ConvertError):
+        convert.agreement([], [], tmp_path, "h", "n", 27.0)
+
+
+def test_run_prints_the_agreement_after_the_frame(tmp_path, monkeypatch, capsys):
+    root = pathlib.Path(__file__).resolve().parents[1]
+    (tmp_path / "build" / "rtl").mkdir(parents=True)
+    (tmp_path / "build" / "rtl" / "seq_cosim.vvp").write_text("")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "spiceinit").write_text((root / "benches" / "spiceinit").read_text())
+    work = tmp_path / "run"
+    work.mkdir()
+    cells = work / "cells.spice"
+    cells.write_text(".subckt ota1 a b\n.ends ota1\n")
+
+    def frame(folder, name, deck, attempts):
+        deck(attempts[0])
+        (pathlib.Path(folder) / "codes.txt").write_text("0 0 1038 1393 0\n")
+        return "idda = -6.3e-05\niref = -1.1e-05\n"
+
+    fake = FakeParameters(root / "tests" / "cases" / "model_params_ideal.txt")
+    monkeypatch.setattr(convert.model, "parameter_script", lambda: fake)
+    monkeypatch.setattr(convert.spicerun, "run", frame)
+    monkeypatch.chdir(tmp_path)
+    for name, value in {"SIGNOFF_DIR": work, "SIGNOFF_VDD": "1.2", "SIGNOFF_VREF": "1.0", "SIGNOFF_TEMP": "27",
+                        "SIGNOFF_HEADER": work / "header.spice", "SIGNOFF_NETLIST": cells}.items():
+        monkeypatch.setenv(name, str(value))
+    convert.run([(21.3, 0.5)])
+    out = capsys.readouterr().out
+    # the ideal blocks give 1396 for 21.3 mV, 3 LSB16 above the frame's 1393
+    assert "error_lsb12 = -0.182" in out
+    assert "model frame 0: k 0, fine 1040, code 1396" in out
+    assert "agree_lsb12 = 0.188" in out
+    assert out.rstrip().splitlines()[-1].startswith("cpu_s = ")
