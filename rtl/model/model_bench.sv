@@ -21,6 +21,10 @@ module model_bench;
     logic               len;
     logic               vset;
     logic signed [15:0] code;
+    // the bench records code, from which code13 follows
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic signed [12:0] code13;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic signed [4:0]  coarse;
     logic signed [13:0] fine;
     logic               ovr;
@@ -91,7 +95,7 @@ module model_bench;
             drive(staircase(applied + 1));
     end
 
-    // results: the code of each frame arrives in clock 1 of the next
+    // results: the code of each frame arrives in clock 9 of the next
     int file;
     int written;
 
