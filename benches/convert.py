@@ -154,10 +154,8 @@ meas tran iref avg i(vrefs) from={FRAME_START_NS:.0f}n to={frame_start_ns(1):.0f
 """
 
 
-def agreement(rows, frames, work, header, netlist, temp_c):
+def agreement(rows, frames, work, params):
     """Model code less transistor code of each frame, in LSB12, with block figures of this run."""
-    script = model.parameter_script()
-    params = script.measure(work, header, netlist, temp_c)
     differences = []
     for index, (row, (vin_mv, common)) in enumerate(zip(rows, frames)):
         modelled = model.model_code(vin_mv, common, params, pathlib.Path(work) / "model")
@@ -178,6 +176,10 @@ def run(frames):
     codes = work / CODES_FILE
     if codes.exists():
         codes.unlink()
+
+    # block figures for the model first, so that a failure there costs no frame
+    params = model.parameter_script().measure(work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                              float(os.environ["SIGNOFF_TEMP"]))
     log = spicerun.run(work, "convert", lambda settings: deck(
         os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, frames, vvp, settings), ATTEMPTS)
     rows = read_codes(codes, len(frames))
@@ -188,8 +190,7 @@ def run(frames):
     print(f"error_lsb12 = {worst(errors):.3f}")
     print(f"power_uw = {abs(measure(log, 'idda')) * vdd * 1e6:.2f}")
     print(f"vref_power_uw = {abs(measure(log, 'iref')) * vref * 1e6:.2f}")
-    agree = agreement(rows, frames, work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                      float(os.environ["SIGNOFF_TEMP"]))
+    agree = agreement(rows, frames, work, params)
     print(f"agree_lsb12 = {agree:.3f}")
     spicerun.print_cpu()
 

@@ -141,11 +141,11 @@ def test_agreement_is_model_less_transistor(tmp_path, monkeypatch):
     codes = tmp_path / "codes.txt"
     codes.write_text("0 -6 -583 -25360 0\n1 0 1016 1428 0\n")
     rows = convert.read_codes(codes, 2)
-    agree = convert.agreement(rows, [(-387.1, 0.5), (21.3, 0.5)], tmp_path, "h.spice", "n.spice", 27.0)
+    params = fake.measure(tmp_path, "h.spice", "n.spice", 27.0)
+    agree = convert.agreement(rows, [(-387.1, 0.5), (21.3, 0.5)], tmp_path, params)
     assert agree == -2.0
-    assert fake.measured == [(tmp_path, "h.spice", "n.spice", 27.0)]
     codes.write_text("0 -6 -583 -25400 0\n")
-    agree = convert.agreement(convert.read_codes(codes, 1), [(-387.1, 0.5)], tmp_path, "h", "n", 27.0)
+    agree = convert.agreement(convert.read_codes(codes, 1), [(-387.1, 0.5)], tmp_path, params)
     assert agree == 2.0
 
 
@@ -153,7 +153,7 @@ def test_agreement_without_frames_fails(tmp_path, monkeypatch):
     fake = FakeParameters(pathlib.Path(__file__).parent / "cases" / "model_params_ideal.txt")
     monkeypatch.setattr(convert.model, "parameter_script", lambda: fake)
     with pytest.raises(convert.ConvertError):
-        convert.agreement([], [], tmp_path, "h", "n", 27.0)
+        convert.agreement([], [], tmp_path, fake.measure(tmp_path, "h", "n", 27.0))
 
 
 def test_run_prints_the_agreement_after_the_frame(tmp_path, monkeypatch, capsys):
@@ -168,6 +168,8 @@ def test_run_prints_the_agreement_after_the_frame(tmp_path, monkeypatch, capsys)
     cells.write_text(".subckt ota1 a b\n.ends ota1\n")
 
     def frame(folder, name, deck, attempts):
+        # the block figures come first, so that a failure there costs no frame
+        assert len(fake.measured) == 1
         deck(attempts[0])
         (pathlib.Path(folder) / "codes.txt").write_text("0 0 1038 1393 0\n")
         return "idda = -6.3e-05\niref = -1.1e-05\n"
