@@ -357,11 +357,11 @@ slack at each corner and the sum of detailed-route and antenna violations.
 ==================  ==========  ==========
 figure              slow        fast
 ==================  ==========  ==========
-setup slack         197.11 ns   198.25 ns
-hold slack          0.412 ns    0.172 ns
+setup slack         197.29 ns   198.32 ns
+hold slack          0.419 ns    0.177 ns
 ==================  ==========  ==========
 
 These come from ``signoff sim signoff/rakezoom.toml seq_flow`` on the sequencer
-with the combinational output scaling (1332 cells after the flow's synthesis,
-17711 um2 of cells). The route had no violation, and the run took 367 s of CPU
-with the flow on one thread.
+with the serial output scaling (1131 cells after the flow's synthesis, 16423 um2
+of cells). The route had no violation, and the run took 337 s of CPU with the
+flow on one thread.
