@@ -8,6 +8,7 @@ export TMPDIR := /tmp
 include mk/rtl.mk
 include mk/layout.mk
 include mk/crossed.mk
+include mk/blockparams.mk
 
 .PHONY: all setup tools convert sim test unit signoff pending clean
 
