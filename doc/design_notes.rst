@@ -451,3 +451,37 @@ came out the same, with vx - vr within 0.15 mV of the run at trtol 1. The
 flip was not met again, so no circuit fault was found there. Each change of
 v in clocks 16 to 23 at tt falls 16.4 ns after the rising clock edge, where p1 gated by len
 clocks the loop comparator, so the loop comparator is clocked when v moves.
+
+Model parameters
+----------------
+
+**Loop comparator threshold and step control.** The bisection of the loop
+comparator's threshold at tt (no mismatch) gave +0.32 mV with trap at reltol
+1e-3 and a 5 ns step limit, -0.32 mV with gear at reltol 1e-4, and -0.35 mV
+with gear at reltol 1e-5 or with a 50 ps step limit. The input pair integrates
+for a fraction of a nanosecond after the clock edge, and the threshold follows
+how finely the steps resolve it. The SAR comparator gave +-0.03 mV with both
+trap at reltol 1e-3 and gear at reltol 1e-4. The comparator decks run gear at
+reltol 1e-4, which costs about 6 s a comparator at tt.
+
+**Control vectors named like nodes.** The first bisection deck named its trial
+vectors after the trial source nodes. Every transient then wrote a node vector
+of the same name into its own plot, and the bisection's bounds became vectors
+as long as the transient. The control vectors now have names of their own.
+
+**Step deck stopped at its start.** The closed-loop step held the summing
+nodes on vcmi through 1 GH and cmc through 1 MH, as the AC testbenches do. At
+ss_hot, ff_cold and in both mismatch samples at tt the transient stopped with
+a timestep too small on its first steps, naming the cmfb capacitors' internal
+node, the trim source or the amplifier input, with gear and with trap. 100 MOhm
+in place of each inductor holds the operating point and is open over the
+150 ns step, and every run then went through on its first setting.
+
+**Closed-loop gain at low frequency.** The noise bandwidth of ota1 first came
+out 7.3 MHz against a loop unity-gain frequency of 14.5 MHz. Gate leakage at
+the cut summing nodes raises the closed-loop gain below a few kHz (its loop
+gain leads by 36 degrees at 100 Hz), and the integral had been normalised
+there. It is now normalised at a hundredth of the loop's unity-gain
+frequency. At ff_cold the capacitive feedthrough of the driven gates then left
+a floor above 1 GHz that failed the check at 10 GHz, so the integral stops at a
+hundred times that frequency. ota1 gives 25.1 MHz at tt.

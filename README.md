@@ -112,6 +112,7 @@ PDK under `PDK_ROOT`.
 | `make layout` | the coarse core's GDS from layout/sar_core.py (`make layout-picture` redraws doc/sar_core_layout.png) |
 | `make crossed` | each block's shortest bench at the four crossed corners of corners/crossed.toml, then the ramp and one frame at the worst of them; not part of CI |
 | `make rtl` | the sequencer and search compiled for d_cosim |
+| `make blockparams CORNER=tt SAMPLES=2` | the model's block parameters at one corner, with mismatch samples at tt; not part of CI |
 
 Both `make convert` and `make test` install what they need from PyPI
 (numpy, pytest) and check that the tools are present. `.ci/run` runs
@@ -124,6 +125,8 @@ Both `make convert` and `make test` install what they need from PyPI
 - doc/blocks_sar.rst and doc/blocks_ota.rst: the coarse stage with its layout,
   and the integrator amplifiers
 - doc/sequencer.rst: the sequencer
+- doc/block_parameters.rst: the block figures that the model takes, how each
+  is simulated or estimated, and their values at three corners
 - doc/design_review.rst: the review of the plan and of the built design, and
   what covers each finding
 - doc/design_notes.rst: design failures met while building, with cause and
