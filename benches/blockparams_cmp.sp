@@ -3,11 +3,12 @@
 .include @netlist@
 .option @options@
 
+* supply and input common mode
 vdda vdda 0 {vdd}
 vcm cm 0 @common@
 
-* inputs: a large decision of each sign, each followed by a trial (a, b) in the next clock;
-* trial c replaces the first decision in the final run only
+* a large decision of each sign, each followed by a trial (a, b) in the next clock,
+* and trial c in place of the first decision in the final run only
 vbig big 0 pwl(0 @big@ 100n @big@ 101n 0 200n 0 201n -@big@ 300n -@big@ 301n 0)
 vwina wina 0 pwl(0 0 100n 0 101n 1 200n 1 201n 0)
 vwinb winb 0 pwl(0 0 300n 0 301n 1)
@@ -25,6 +26,8 @@ rneg negsrc neg @source@
 * clock high from 50 ns for 49.5 ns in every 100 ns
 .param clock_delay=49.5n
 vclk clk 0 pulse(0 {vdd} {clock_delay} 0.5n 0.5n 49n 100n)
+
+* comparator under test, its output read against half the supply
 @dut@
 cload out 0 5f
 bdecision decision 0 v = v(out) - v(vdda)/2

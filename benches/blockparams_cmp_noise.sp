@@ -6,10 +6,13 @@
 * drains at half the supply and the latch outputs at the supply. The drain currents
 * are read through noiseless transresistances.
 
+* supply, clock held high, inputs at the common mode
 vdda vdda 0 {vdd}
 vclk clk 0 {vdd}
 vpos pos 0 dc @common@ ac 1
 vneg neg 0 @common@
+
+* comparator with its inner nodes held
 @dut@
 vdp xdut.dp 0 {vdd/2}
 vdq xdut.dq 0 {vdd/2}

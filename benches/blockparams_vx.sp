@@ -2,6 +2,7 @@ vx capacitance of the coarse core during the search
 .include @header@
 .include @netlist@
 @levels@
+* supply and references
 vdda vdda 0 {vdd}
 vrefs vref 0 {vref}
 vvcm vcm 0 @vcm@
@@ -18,6 +19,7 @@ vdn dn 0 0
 xcore inp inn vref vcm clk track half sen up up up up up up up up
 + dn dn dn dn dn dn dn dn cmp vdda 0 sar_core
 @loads@
+
 * vx driven, every bottom held at the level its switch gives it
 vvx xcore.vx 0 dc @vcm@ ac 1
 @bottoms@
