@@ -10,6 +10,7 @@ include mk/rtl.mk
 include mk/layout.mk
 include mk/crossed.mk
 include mk/model.mk
+include mk/blockparams.mk
 
 .PHONY: all setup tools convert sim test unit signoff pending datasheet clean
 
