@@ -50,20 +50,24 @@ TRANSIENT = [PRECISE, "method=trap reltol=1e-4 abstol=1e-11"]
 
 
 def capacitor_paths():
-    """The converter's own instances, by their path in rakezoom, that each figure is measured on."""
-    paths = {f"sar_unit_{index}": [f"xsar.xdac.xu{index}.xc"] for index in range(8)}
-    paths["sar_half"] = ["xsar.xdac.xch"]
+    """Instances, by their path in rakezoom, that each figure is measured on.
+
+    Each figure is the mean of its groups, and a group the sum of its instances, so
+    C21 is the sixteen units of one side and c12 one feedback half.
+    """
+    paths = {f"sar_unit_{index}": [[f"xsar.xdac.xu{index}.xc"]] for index in range(8)}
+    paths["sar_half"] = [["xsar.xdac.xch"]]
     for side in "pn":
         for index in range(8):
-            paths[f"c11{side}_{index}"] = [f"xs1.xh{side}{index}.xc"]
+            paths[f"c11{side}_{index}"] = [[f"xs1.xh{side}{index}.xc"]]
         for index in range(4):
-            paths[f"c11{side}_{8 + index}"] = [f"xs1.xch{side}{index}"]
-            paths[f"c11{side}_{12 + index}"] = [f"xs1.xcl{side}{index}"]
-    paths["c12"] = ["xs1.xfp.xca", "xs1.xfp.xcb", "xs1.xfn.xca", "xs1.xfn.xcb"]
-    paths["ci1"] = ["xs1.xcip", "xs1.xcin"]
-    paths["c21"] = ["xs2.xc21p", "xs2.xc21n"]
-    paths["c22"] = ["xs2.xfp.xca", "xs2.xfp.xcb", "xs2.xfn.xca", "xs2.xfn.xcb"]
-    paths["ci2"] = ["xs2.xcip", "xs2.xcin"]
+            paths[f"c11{side}_{8 + index}"] = [[f"xs1.xch{side}{index}"]]
+            paths[f"c11{side}_{12 + index}"] = [[f"xs1.xcl{side}{index}"]]
+    paths["c12"] = [["xs1.xfp.xca"], ["xs1.xfp.xcb"], ["xs1.xfn.xca"], ["xs1.xfn.xcb"]]
+    paths["ci1"] = [["xs1.xcip"], ["xs1.xcin"]]
+    paths["c21"] = [[f"xs2.xc21{side}{unit}" for unit in range(16)] for side in "pn"]
+    paths["c22"] = [["xs2.xfp.xca"], ["xs2.xfp.xcb"], ["xs2.xfn.xca"], ["xs2.xfn.xcb"]]
+    paths["ci2"] = [["xs2.xcip"], ["xs2.xcin"]]
     return paths
 
 
@@ -222,14 +226,15 @@ def converter_circuits(netlist_text):
 
 
 def capacitor_roles(circuits):
-    """(figure, path, w, l, m) for each instance that a capacitance figure is measured on."""
+    """(figure, group, path, w, l, m) for each instance that a capacitance figure is measured on."""
     built = {path: (w, length, count) for path, w, length, count in cmim_instances(circuits, "rakezoom")}
     roles = []
-    for name, paths in capacitor_paths().items():
-        for path in paths:
-            if path not in built:
-                raise ParamsError(f"no cap_cmim {path} in the converter for {name}")
-            roles.append((name, path) + built[path])
+    for name, groups in capacitor_paths().items():
+        for group, paths in enumerate(groups):
+            for path in paths:
+                if path not in built:
+                    raise ParamsError(f"no cap_cmim {path} in the converter for {name}")
+                roles.append((name, group, path) + built[path])
     return roles
 
 
@@ -445,17 +450,17 @@ def references(runner, half):
 def capacitances(runner, circuits):
     roles = capacitor_roles(circuits)
     instances, prints = [], []
-    for index, (_, _, width, length, count) in enumerate(roles):
+    for index, (_, _, _, width, length, count) in enumerate(roles):
         instances.append(f"vcap{index} plate{index} 0 0")
         instances.append(cmim_line(f"xcap{index}", "drive", f"plate{index}", width, length, count))
         prints.append(f"let cap{index} = imag(i(vcap{index})) / (2 * pi * {PROBE_HZ:g})")
         prints.append(f"print cap{index}")
     _, log = runner.run("caps", "blockparams_caps.sp", instances="\n".join(instances),
                         prints="\n".join(prints), frequency=f"{PROBE_HZ:g}")
-    values = {}
-    for index, (name, *_) in enumerate(roles):
-        values.setdefault(name, []).append(figure(log, f"cap{index}"))
-    return {name: float(np.mean(found)) for name, found in values.items()}
+    groups = {}
+    for index, (name, group, *_) in enumerate(roles):
+        groups.setdefault(name, {}).setdefault(group, []).append(figure(log, f"cap{index}"))
+    return {name: float(np.mean([sum(found) for found in by_group.values()])) for name, by_group in groups.items()}
 
 
 def vx_parasitic(runner, netlist_text, vcm):
@@ -491,7 +496,7 @@ def amplifier_load(circuits, stage, bottoms):
         if stage == "xs1":
             pattern, expected = rf"xs1\.(xh{side}\d+\.xc|xc[hl]{side}\d+|xf{side}\.xc[ab])", 18
         else:
-            pattern, expected = rf"xs2\.(xc21{side}|xf{side}\.xc[ab])", 3
+            pattern, expected = rf"xs2\.(xc21{side}\d+|xf{side}\.xc[ab])", 18
         inputs = [path for path in built if re.fullmatch(pattern, path)]
         if len(inputs) != expected:
             raise ParamsError(f"{len(inputs)} input capacitors on the {side} side of {stage}, "

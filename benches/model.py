@@ -54,9 +54,8 @@ class ModelError(Exception):
 
 
 def parameter_script():
-    """benches/blockparams.py, or its stub until that lands."""
-    name = "blockparams" if (ROOT / "benches" / "blockparams.py").is_file() else "blockparams_stub"
-    return importlib.import_module(name)
+    """benches/blockparams.py, imported late so that the tests can stand in for it."""
+    return importlib.import_module("blockparams")
 
 
 def seed(record):

@@ -127,8 +127,11 @@ def project_circuits():
 
 def test_roles_of_the_project():
     roles = blockparams.capacitor_roles(project_circuits())
-    assert len(roles) == 8 + 1 + 32 + 4 + 2 + 2 + 4 + 2
-    sizes = {(name, path): (width, length) for name, path, width, length, _ in roles}
+    assert len(roles) == 8 + 1 + 32 + 4 + 2 + 32 + 4 + 2
+    sizes = {(name, path): (width, length) for name, _, path, width, length, _ in roles}
+    # C21 is the sixteen units of each side, summed within the side
+    assert sorted({group for name, group, *_ in roles if name == "c21"}) == [0, 1]
+    assert sizes[("c21", "xs2.xc21n15")] == (pytest.approx(2.04e-6), pytest.approx(2.04e-6))
     assert sizes[("sar_unit_3", "xsar.xdac.xu3.xc")] == (pytest.approx(5e-6), pytest.approx(5e-6))
     assert sizes[("c11n_13", "xs1.xcln1")] == (pytest.approx(5.77e-6), pytest.approx(5.77e-6))
     assert sizes[("c22", "xs2.xfn.xcb")] == (pytest.approx(2.04e-6), pytest.approx(2.04e-6))
@@ -141,9 +144,10 @@ def test_loads_of_the_project():
     assert sum(line.startswith("xinp") for line in first) == 18
     assert "cwirep retn 0 4.5e-14" in first
     assert "cwireoutp outp 0 5e-14" in first
-    second = blockparams.amplifier_load(circuits, "xs2", {"p": "botp", "n": "botn"})
-    assert "xinn0 retp botn cap_cmim w=8.16e-06 l=8.16e-06" in second
-    assert "loop_comparator" in second
+    second = blockparams.amplifier_load(circuits, "xs2", {"p": "botp", "n": "botn"}).splitlines()
+    assert sum(line.startswith("xinn") for line in second) == 18
+    assert "xinn0 retp botn cap_cmim w=2.04e-06 l=2.04e-06" in second
+    assert any("loop_comparator" in line for line in second)
 
 
 def test_measure_needs_every_cell(tmp_path):

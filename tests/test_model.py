@@ -83,9 +83,11 @@ def test_sar_offset_sign(bench, tmp_path):
 
 
 def test_noise_follows_its_seed(bench):
-    first, report = dc(bench, NOMINAL, 100.0, noise=True, seed=7, frames=4)
-    again, _ = dc(bench, NOMINAL, 100.0, noise=True, seed=7, frames=4)
-    other, _ = dc(bench, NOMINAL, 100.0, noise=True, seed=8, frames=4)
+    # the noise of a code is about one count at tt, and seeds 7 and 8 gave the same
+    # first six codes, so the record is 16 frames
+    first, report = dc(bench, NOMINAL, 100.0, noise=True, seed=7, frames=16)
+    again, _ = dc(bench, NOMINAL, 100.0, noise=True, seed=7, frames=16)
+    other, _ = dc(bench, NOMINAL, 100.0, noise=True, seed=8, frames=16)
     assert [row["fine"] for row in first] == [row["fine"] for row in again]
     assert [row["fine"] for row in first] != [row["fine"] for row in other]
     assert any("noise drawn from seed 7" in line for line in report)
