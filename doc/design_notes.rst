@@ -62,7 +62,10 @@ clocked inverter with a clocked keeper, so a ``len`` edge that meets a late p1
 reaches the gate only in p2. The loop comparator testbench raises and drops
 ``en`` while the clock is high. The old gate gives errors = 1 there at ss_cold,
 and the latched gate gives 0 at the four corners and the four crossings; the
-project's row loop_gate holds it.
+project's row loop_gate holds it. With the latched gate, convert_edge at ss_cold
+gave +0.279 LSB12 on the amplifiers of commit 492d7f9 and +0.091 LSB12 with the
+amplifier rework and C21 of sixteen units (``signoff sim``, 1746 and 1766 s of
+CPU).
 
 Simulation time
 ---------------
