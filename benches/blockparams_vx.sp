@@ -2,6 +2,10 @@ vx capacitance of the coarse core during the search
 .include @header@
 .include @netlist@
 @levels@
+* the operating point found no solution at ss_cold without a path from every node;
+* 1 TOhm is 1e-6 of the admittance that the probe reads
+.option rshunt=1e12
+
 * supply and references
 vdda vdda 0 {vdd}
 vrefs vref 0 {vref}

@@ -509,6 +509,12 @@ how finely the steps resolve it. The SAR comparator gave +-0.03 mV with both
 trap at reltol 1e-3 and gear at reltol 1e-4. The comparator decks run gear at
 reltol 1e-4, which costs about 6 s a comparator at tt.
 
+**Operating point of the vx deck at ss_cold.** The deck that measures the
+vx parasitic found no operating point at ss_cold, neither by gmin nor by
+source stepping, naming ``xcore.trackb``. With ``rshunt`` of 1 TOhm it gave
+14.34 fF, beside 14.6 fF at the other corners, and the shunt is a millionth of
+the admittance that the 1 MHz probe reads.
+
 **Control vectors named like nodes.** The first bisection deck named its trial
 vectors after the trial source nodes. Every transient then wrote a node vector
 of the same name into its own plot, and the bisection's bounds became vectors
