@@ -561,7 +561,10 @@ COMPARATORS = {
     },
     "loop_cmp": {
         "title": "loop_comparator",
-        "dut": "xdut pos neg clk en vset out vdda 0 loop_comparator\nven en 0 {vdd}\nvvset vset 0 0",
+        # en is latched while clk is low, so with clk held high the operating point must be
+        # told which state the latch holds, or it may find the clock gate shut
+        "dut": "xdut pos neg clk en vset out vdda 0 loop_comparator\nven en 0 {vdd}\nvvset vset 0 0\n"
+               ".nodeset v(xdut.enb)=0",
         "source": "2k",
         "input_load": "",
     },

@@ -515,6 +515,13 @@ source stepping, naming ``xcore.trackb``. With ``rshunt`` of 1 TOhm it gave
 14.34 fF, beside 14.6 fF at the other corners, and the shunt is a millionth of
 the admittance that the 1 MHz probe reads.
 
+**Loop comparator noise with its latched enable.** Once ``en`` was latched while
+the clock is low (Runt clock on the loop comparator), the noise deck, which holds
+the clock high, found in three of eight mismatch samples at tt an operating point
+with the latch holding the gate shut. The tail was then off, the input-referred
+noise came out at 2.6 V/sqrt(Hz) at 1 kHz, and the fit failed. The deck now sets
+the latch's node with ``.nodeset``, and sample 1 gave 0.36 mV.
+
 **Control vectors named like nodes.** The first bisection deck named its trial
 vectors after the trial source nodes. Every transient then wrote a node vector
 of the same name into its own plot, and the bisection's bounds became vectors
