@@ -157,8 +157,12 @@ def record_inl(folder, vvp, params, vref, weights):
     inputs = [row["vin_mv"] * 65.536 / vref for row in rows]
     print(f"ramp: {frames} frames from {stimulus['start_mv']} to {stimulus['stop_mv']} mV, "
           f"best straight line, means of {INL_GROUP} frames")
-    print(f"inl_lsb13 = {adc_measure.inl_lsb13(inputs, calibrated(rows, weights), INL_GROUP):.3f}")
-    print(f"inl_raw_lsb13 = {adc_measure.inl_lsb13(inputs, [row['code'] for row in rows], INL_GROUP):.3f}")
+    # the row judges the largest |INL|; the signed worst is printed beside it
+    inl = adc_measure.inl_lsb13(inputs, calibrated(rows, weights), INL_GROUP)
+    raw = adc_measure.inl_lsb13(inputs, [row['code'] for row in rows], INL_GROUP)
+    print(f"inl_signed_lsb13 = {inl:.3f}")
+    print(f"inl_lsb13 = {abs(inl):.3f}")
+    print(f"inl_raw_lsb13 = {abs(raw):.3f}")
 
 
 def record_trim(folder, vvp, params, vref, weights):

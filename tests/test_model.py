@@ -220,3 +220,6 @@ def test_bench_prints_its_figures_and_cpu(tmp_path, monkeypatch, capsys, kind, f
     for figure in figures + ["cpu_s"]:
         assert math.isfinite(float(printed[figure]))
     assert (tmp_path / "params.txt").is_file() and (tmp_path / "weights.txt").is_file()
+    if kind == "inl":
+        # the row is a lone maximum on |INL|, so its figure is the magnitude of the signed worst
+        assert float(printed["inl_lsb13"]) == abs(float(printed["inl_signed_lsb13"]))
