@@ -12,7 +12,8 @@ import spicerun  # noqa: E402
 
 STEP_MV = 62.5
 CONVERSIONS = 32
-CLOCKS = 16
+# the longest conversion: four clocks of tracking, nine decisions and the clearing clock
+CLOCKS_MAX = 14
 PERIOD_NS = 500.0
 RESET_NS = 300.0
 COMMON_MODE = 0.5
@@ -64,15 +65,11 @@ def residue_max_mv(vdiff_mv, codes, step_mv=STEP_MV):
     return max(abs(vdiff - k * step_mv) for vdiff, k in zip(vdiff_mv, codes))
 
 
-def input_pwl(sign):
-    """Input of one pin, stepping during the search before each conversion's track."""
-    points = [(0.0, COMMON_MODE + sign * VDIFF_MV[0] / 2000.0)]
-    for index in range(1, CONVERSIONS):
-        # conversion i tracks from clock 16 i to 16 i + 4 after reset, so its input moves at 16 i - 2
-        start = RESET_NS + PERIOD_NS * (CLOCKS * index - 2) + 20.0
-        points.append((start, points[-1][1]))
-        points.append((start + 10.0, COMMON_MODE + sign * VDIFF_MV[index] / 2000.0))
-    return " ".join(f"{time:.1f}n {value:.6f}" for time, value in points)
+def input_source(sign):
+    """B-source expression of one pin: the ramp point that the wrapper's index bits select."""
+    index = " + ".join(f"{1 << bit} * v(index{bit})" for bit in range(5))
+    return (f"{COMMON_MODE:g} + {sign} * ({VDIFF_MV[0] / 1000.0:g} + "
+            f"({index}) / {{vdd}} * {(VDIFF_MV[1] - VDIFF_MV[0]) / 1000.0:.15g}) / 2")
 
 
 def deck(header, netlist, root, attempt=ATTEMPTS[0]):
@@ -81,7 +78,7 @@ def deck(header, netlist, root, attempt=ATTEMPTS[0]):
     # their schematics unless the netlist brings them
     cells = pathlib.Path(netlist).read_text()
     includes = spicerun.level_includes(root, cells, LEVELS)
-    stop_ns = RESET_NS + PERIOD_NS * (CLOCKS * CONVERSIONS + 1)
+    stop_ns = RESET_NS + PERIOD_NS * (CLOCKS_MAX * CONVERSIONS + 2)
     half_period = PERIOD_NS / 2
     return f"""sar_ramp: coarse residue over a ramp
 .include {header}
@@ -95,9 +92,10 @@ vrefs vref_src 0 {{vref}}
 rref vref_src vref 100
 xref vref vcm vcmi vocm 0 refgen
 
-* input through the divider's 20 kOhm on each pin
-vinp inp_src 0 pwl({input_pwl(+1)})
-vinn inn_src 0 pwl({input_pwl(-1)})
+* input through the divider's 20 kOhm on each pin, stepped by the wrapper as
+* each conversion clears, so that conversions follow one another without gaps
+binp inp_src 0 v = {input_source(+1)}
+binn inn_src 0 v = {input_source(-1)}
 rinp inp_src inp 20k
 rinn inn_src inn 20k
 
@@ -108,14 +106,19 @@ vrst rst_src 0 pwl(0 0 {RESET_NS - 10:.1f}n 0 {RESET_NS:.1f}n {{vdd}})
 rrst rst_src rst_n 100
 
 xlogic cmp clk rst_n track half sen up0 up1 up2 up3 up4 up5 up6 up7
-+ dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 vdda 0 sar_ramp_top vvp="{root / VVP}"
++ dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 done index0 index1 index2 index3 index4 vdda 0
++ sar_ramp_top vvp="{root / VVP}"
 
 xcore inp inn vref vcm clk track half sen up0 up1 up2 up3 up4 up5 up6 up7
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 cmp vdda 0 sar_core
 {coreloads.lines("xcore", cells)}
-.save v(cmp) v(xcore.vx) v(xcore.vr)
+.save v(cmp) v(xcore.vx) v(xcore.vr) v(done)
 .control
+stop when v(done) > 0.5
 tran 1n {stop_ns:.1f}n 0 {max_step_ns:g}n
+if v(done)[length(v(done)) - 1] > 0.5
+  echo "analysis stopped by the deck"
+end
 .endc
 .end
 """

@@ -8,6 +8,10 @@ import subprocess
 FAILURES = re.compile(r"timestep too small|simulation interrupted|error on line|fatal", re.IGNORECASE)
 ERROR_LINE = re.compile(r"^(Error|ERROR)", re.MULTILINE)
 TIMESTEP = re.compile(r"timestep too small", re.IGNORECASE)
+# a deck that ends its transient with 'stop when' echoes this line once its condition holds at
+# the end; ngspice then reports the transient as interrupted, which is no failure
+STOPPED = re.compile(r"^analysis stopped by the deck$", re.MULTILINE)
+INTERRUPTED = re.compile(r"^tran simulation interrupted$", re.MULTILINE | re.IGNORECASE)
 
 
 class SpiceError(Exception):
@@ -18,6 +22,8 @@ def failure(returncode, text):
     """What makes a run worthless, or None when it ran through."""
     if returncode != 0:
         return f"exit {returncode}"
+    if STOPPED.search(text):
+        text = INTERRUPTED.sub("", text)
     match = FAILURES.search(text) or ERROR_LINE.search(text)
     return match[0].lower() if match else None
 

@@ -139,11 +139,12 @@ unit_step_mv                               51.73     52.24     51.14
 
 On the schematic the same bench gives -0.21 mV and 57.09 mV at tt.
 
-sar_ramp with the extracted core in place of sar_dac and sar_comparator (a copy
-of the converter's configuration, tt, mismatch samples 1 and 2) gave a residue
-of 42.3 mV and 40.3 mV in 676 s and 653 s of CPU. The schematic, without its
-former wire loads, gave 40.3 mV and 38.3 mV in 465 s and 463 s with the same
-seeds. The core
+The project's configuration simulates the core's extraction in sar_ramp, so
+coarse_residue is judged on the drawn core. Before the ramp's conversions were
+put back to back, the extracted core gave a residue of 42.3 mV and 40.3 mV at
+tt, mismatch samples 1 and 2, in 676 s and 653 s of CPU, where the schematic
+without its former wire loads gave 40.3 mV and 38.3 mV in 465 s and 463 s. The
+core
 measures 133.4 um x 121.4 um (16201 um2) and carries 2023 fF of wiring
 capacitance. The kit's KLayout deck finds no error, LVS matches the schematic,
 and the planted fault (the bottom plate of unit 1 wired to the switch of unit

@@ -464,6 +464,21 @@ neither option was kept. On the ramp (tt sample 1) gear with both options
 and trap with both options gave the same 32 codes as the bench, with 33179
 and 28911 accepted points against 32582 for trap alone.
 
+**Ramp conversions back to back.** Each ramp conversion took 16 clocks,
+although the search stops after five or six decisions on average, so the
+array sat held for half the run. The ramp's wrapper now starts the next
+conversion at the edge after the search stops and drives the conversion index,
+from which the testbench forms the input, and the testbench ends its transient
+with ``stop when`` once the 32nd conversion is logged. With four clocks of
+tracking, as before, tt samples 1 and 2 gave the same 64 codes as the fixed
+frame, in 266 and 274 s of CPU against 323 and 330 s (``signoff sim``, the
+schematic, other runs beside them). With two clocks of tracking one decision of
+sample 2, 1 mV from its threshold, came out the other way, so tracking stays at
+four clocks. ngspice reports a transient ended by ``stop when`` as interrupted,
+and sometimes names a stale convergence message with it, so the testbench
+echoes its own line when ``done`` is high at the end, and only then is the
+interruption not a failure.
+
 **SAR decisions under a loose step control.** xtrtol=7 had flipped a SAR
 decision 33 mV from its threshold on an earlier revision. On power-up and 12
 clocks at tt and 21.3 mV, xtrtol=7 took 237 s against 442 s, and both SAR

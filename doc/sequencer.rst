@@ -212,9 +212,12 @@ A frame's line is written at the end of clock 9 of the next frame, so a deck
 must run at least ten clocks past the last frame that it converts.
 
 ``benches/cosim/sar_ramp_top.sv`` and ``sar_ramp_top.spice`` do the same for the
-coarse ramp, with conversions of 16 clocks: ``track`` high in clocks 0 to 3,
-decisions in clocks 4 to 12, the array held in clocks 13 to 15, and
-``index k ovr`` appended to ``sar_ramp_k.txt`` at the end of each conversion.
+coarse ramp, with conversions back to back: ``track`` high for four clocks, one
+decision a clock until the search stops, and the array cleared at the next
+edge, where ``index k ovr`` is appended to ``sar_ramp_k.txt``. The wrapper also
+drives the conversion index (``index0`` to ``index4``), from which the testbench
+forms the input, and ``done`` after the 32nd conversion, on which the
+testbench stops its transient.
 The make target ``rtl`` in ``mk/rtl.mk`` builds both wrappers into
 ``build/rtl/``.
 

@@ -111,3 +111,16 @@ def test_listed_refgen_is_not_included_twice(tmp_path):
     netlist.write_text(".subckt refgen vref vcm vcmi vocm vssa\n.ends refgen\n")
     text = sar_ramp.deck("header.spice", netlist, pathlib.Path("/r"))
     assert "refgen.spice" not in text and ".include /r/spice/sar_core.spice" in text
+
+
+@pytest.mark.parametrize("index", [0, 1, 15, 16, 30, 31])
+def test_input_source_selects_the_ramp_point(index):
+    vdd = 1.2
+    values = {}
+    for sign in (+1, -1):
+        expression = sar_ramp.input_source(sign).replace("{vdd}", str(vdd))
+        for bit in range(5):
+            expression = expression.replace(f"v(index{bit})", str(vdd * ((index >> bit) & 1)))
+        values[sign] = eval(expression)
+    assert values[+1] - values[-1] == pytest.approx(sar_ramp.VDIFF_MV[index] / 1000.0, abs=1e-9)
+    assert (values[+1] + values[-1]) / 2 == pytest.approx(sar_ramp.COMMON_MODE)

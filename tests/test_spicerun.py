@@ -21,6 +21,8 @@ text, code = {
     "syntax": ("Error on line 12 :\\n  xq 1 2 nosuch\\n", 1),
     "error": ("Circuit: fake\\nError: no such vector v(vx)\\n", 0),
     "interrupted": ("tran simulation interrupted\\n", 0),
+    "paused": ("doAnalyses: Too many iterations without convergence\\n\\ntran simulation interrupted\\n"
+               "analysis stopped by the deck\\n", 0),
     "crash": ("Initial Transient Solution\\n", 139),
 }[outcome]
 open(log, "w").write(text)
@@ -69,6 +71,16 @@ def test_other_failures_are_not_retried(fake_ngspice, outcome):
     with pytest.raises(spicerun.SpiceError):
         spicerun.run(fake_ngspice, "ramp", deck, [outcome, "pass"])
     assert not (fake_ngspice / "ramp_2.sp").exists()
+
+
+def test_stop_when_pause_is_no_failure(fake_ngspice, capsys):
+    spicerun.run(fake_ngspice, "ramp", deck, ["paused"])
+    assert "attempt 1 of 1 ran through" in capsys.readouterr().out
+    paused = "tran simulation interrupted\nanalysis stopped by the deck\n"
+    assert spicerun.failure(0, paused) is None
+    # without the deck's own line the interruption is a failure, and a pause excuses nothing else
+    assert spicerun.failure(0, "tran simulation interrupted\n") == "simulation interrupted"
+    assert spicerun.failure(0, paused + "Timestep too small") == "timestep too small"
 
 
 def test_every_attempt_stopping_raises(fake_ngspice):

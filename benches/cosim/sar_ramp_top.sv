@@ -1,11 +1,14 @@
 `timescale 1ns / 1ps
 
 // in  = {cmp, clk, rst_n}, bit 2 first in the d_cosim instance
-// out = {track, half, sen, up[7:0], dn[7:0]}, track (bit 18) first
+// out = {track, half, sen, up[7:0], dn[7:0], done, index[4:0]}, track (bit 24) first
 module sar_ramp_top (
     input  logic [2:0]  in,
-    output logic [18:0] out
+    output logic [24:0] out
 );
+
+    localparam int TRACK_CLOCKS = 4;
+    localparam int CONVERSIONS  = 32;
 
     logic       cmp;
     logic       clk;
@@ -16,29 +19,47 @@ module sar_ramp_top (
     logic [7:0] dn;
     logic signed [4:0] k;
     logic       ovr;
-    logic [3:0] count;
-    int         index;
+    logic [2:0] tracked;
+    logic       searching;
+    logic [5:0] index;
+    logic       done;
+    logic       start;
+    logic       clear;
     int         file;
 
     assign {cmp, clk, rst_n} = in;
-    assign out = {track, !track, sen, up, dn};
+    assign done  = index == 6'(CONVERSIONS);
+    assign out   = {track, !track, sen, up, dn, done, index[4:0]};
 
-    // 16 clocks a conversion: track 0 to 3, decisions 4 to 12, array held 13 to 15
+    // conversions back to back: the array tracks for four clocks, the search runs
+    // until it stops, and the next edge clears the array and steps the input
+    assign start = track && !done && tracked == 3'(TRACK_CLOCKS - 1);
+    assign clear = searching && !sen;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            count <= '0;
-            track <= 1'b1;
-        end else begin
-            count <= count + 4'd1;
-            track <= count == 4'd15 || count < 4'd3;
+            tracked   <= '0;
+            track     <= 1'b1;
+            searching <= 1'b0;
+            index     <= '0;
+        end else if (start) begin
+            track     <= 1'b0;
+            searching <= 1'b1;
+            tracked   <= '0;
+        end else if (clear) begin
+            track     <= 1'b1;
+            searching <= 1'b0;
+            index     <= index + 6'd1;
+        end else if (track && !done) begin
+            tracked   <= tracked + 3'd1;
         end
     end
 
     sar_search search (
         .clk   (clk),
         .rst_n (rst_n),
-        .start (count == 4'd3),
-        .clear (count == 4'd15),
+        .start (start),
+        .clear (clear),
         .cmp   (cmp),
         .sen   (sen),
         .up    (up),
@@ -47,16 +68,12 @@ module sar_ramp_top (
         .ovr   (ovr)
     );
 
-    initial begin
-        index = 0;
-        file  = $fopen("sar_ramp_k.txt", "w");
-    end
+    initial file = $fopen("sar_ramp_k.txt", "w");
 
     always @(posedge clk) begin
-        if (rst_n && count == 4'd15) begin
+        if (rst_n && clear) begin
             $fdisplay(file, "%0d %0d %0d", index, k, ovr);
             $fflush(file);
-            index <= index + 1;
         end
     end
 
