@@ -253,27 +253,44 @@ is not a parameter.
 Results
 -------
 
-The parameter script is not in the project yet, so these runs took their
-block figures from ``benches/blockparams_stub.py``, which simulates nothing.
-It gives the capacitances of the netlists' cap_cmim sizes at typical, the ota1
-gain and UGBW of the amplifier reference's schematic results for each corner,
-and estimates for every other figure, with no mismatch. Every figure below is
-from the model with those figures (``signoff sim``, one run each).
+The figures below are from ``signoff sim`` of the model benches at every
+corner, with the block figures that ``benches/blockparams.py`` simulated in the
+same run (schematic netlists with the amplifier rework, C21 of sixteen units and
+the latched loop-comparator gate). The CI run's figures are in the datasheet.
 
-==========  ======  ===========  ======================  ======
-bench       corner  figure       value                   cpu_s
-==========  ======  ===========  ======================  ======
-model_snr   tt      snr_db       80.23 (raw 77.48)       16
-model_snr   ss_hot  snr_db       79.70 (raw 75.83)       16
-model_snr   ss_cold snr_db       80.62 (raw 77.65)       19
-model_snr   ff_cold snr_db       80.57 (raw 77.99)       20
-model_trim  tt      offset_mv    -0.0305 (raw -0.0305)   9
-model_trim  ss_hot  offset_mv    -0.0147 (raw -0.0147)   9
-==========  ======  ===========  ======================  ======
+==========  =======  ======================  ======
+bench       corner   figure                  cpu_s
+==========  =======  ======================  ======
+model_snr   tt       79.31 dB (raw 79.39)    72
+model_snr   ss_hot   78.66 dB (raw 78.61)    68
+model_snr   ss_cold  80.25 dB (raw 80.41)    49
+model_snr   ff_cold  79.81 dB (raw 79.78)    76
+model_trim  tt       -0.0365 mV              59
+model_trim  ss_hot   -0.0182 mV              56
+model_trim  ss_cold  -0.0324 mV              39
+model_trim  ff_cold  -0.0363 mV              64
+==========  =======  ======================  ======
 
-model_inl stops in every mismatch sample with the stub, because its units do
-not differ, so the INL row has no figure yet. Run by hand without a sample, on
-the nominal figures, the same record gave -0.505 LSB13 after the calibration
-and 0.564 LSB13 without it, which is the noise of means of four frames. The three DC inputs of the specification give the
-codes -25368, 1393 and 29268 with the nominal figures (``make convert``), and
-the transistors gave the same three codes at tt in CI run C of the README.
+The snr row (74 dB) holds at every corner, and the stretch row of 80 dB only
+at ss_cold. model_inl at tt with the eight mismatch samples of the row gave,
+after the calibration and without it:
+
+======  ===============  ===================  ==========  ==========
+sample  INL (LSB13)      uncalibrated         unit sd %   C11 sd %
+======  ===============  ===================  ==========  ==========
+1       -0.469           1.558                0.45        0.88
+2       -0.503           -2.247               0.57        0.61
+3       0.508            -1.416               0.63        0.94
+4       -0.716           2.422                0.52        0.70
+5       0.448            2.762                0.56        0.84
+6       -0.570           2.363                0.64        0.85
+7       -1.682           -1.941               0.45        0.68
+8       -0.465           -2.797               0.54        0.74
+======  ===============  ===================  ==========  ==========
+
+The unit columns give the drawn spread of the eight coarse units and of the
+C11 halves, which differ from sample to sample. In sample 7 the calibration
+removes little of the error, and why was not looked into. The three DC inputs of the
+specification give the codes -25373, 1396 and 29271 with the nominal figures of
+``tests/cases/model_params_nominal.txt`` (``make convert``), against ideal codes
+of -25369, 1396 and 29268.
