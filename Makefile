@@ -18,10 +18,11 @@ all: rtl
 
 # tools the machine must have; pytest comes from PyPI
 tools:
-	@for tool in ngspice iverilog vvp verilator yosys klayout signoff; do \
+	@for tool in ngspice iverilog vvp verilator yosys klayout signoff openroad; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -f /usr/local/lib/ngspice/ivlng.vpi || { echo "missing ngspice's ivlng.vpi" >&2; exit 1; }
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "missing PDK_ROOT/ihp-sg13g2" >&2; exit 1; }
+	@test -f "$(FLOW_HOME)/platforms/ihp-sg13g2/config.mk" || { echo "missing FLOW_HOME with ihp-sg13g2" >&2; exit 1; }
 
 setup: tools
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
