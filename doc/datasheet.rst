@@ -106,6 +106,16 @@ in the stock flow. The analog supply power at typical is given in the table.
 Plots
 -----
 
+.. figure:: plots/model_spectrum.png
+
+   Spectrum of the model's calibrated code at the corner with the lowest SNR,
+   -3 dBFS sine near 100 Hz, coherent record without a window.
+
+.. figure:: plots/model_inl.png
+
+   INL of the model before and after the unit-weight calibration, in the mismatch
+   sample with the largest calibrated INL.
+
 .. figure:: plots/ota1_ac.png
 
    ota1 open-loop gain and phase with 400 fF on each output.
