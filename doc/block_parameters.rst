@@ -176,52 +176,51 @@ left out.
 Results
 -------
 
-Schematic, from ``make blockparams`` (``signoff sim benches/blockparams.toml
-blockparams``) at commit 017ff92, one run at each corner without mismatch and
-two mismatch samples at tt. The sample columns show the figures that mismatch
-moves.
+Schematic, from ``make blockparams`` at every corner without mismatch and with
+``SAMPLES=2`` at tt, on the blocks of the revision that first ran the model
+benches with these figures (amplifier rework, C21 of sixteen units, latched
+loop-comparator gate). The tt column is ``tests/cases/model_params_nominal.txt``.
+The sample columns show the figures that mismatch moves.
 
-====================  =========  =========  =========  ==============  ==============
-figure                tt         ss_hot     ff_cold    tt sample 1     tt sample 2
-====================  =========  =========  =========  ==============  ==============
-vref (V)              0.99989    0.99990    0.99988    0.99989         0.99989
-vcm (V)               0.49994    0.49995    0.49994    0.50036         0.49990
-vcmi (V)              0.29997    0.29997    0.29996    0.30035         0.30007
-vocm (V)              0.59993    0.59994    0.59993    0.60052         0.59963
-sar_unit_0 (fF)       38.300     42.066     34.542     38.213          38.243
-sar_unit_1 (fF)       38.300     42.066     34.542     38.385          38.375
-sar_half (fF)         19.149     21.015     17.286     19.185          19.207
-sar_top_par (fF)      14.61      14.60      14.63      14.60           14.59
-sar_cmp_offset        0.00 mV    0.00 mV    0.00 mV    7.09 mV         -4.86 mV
-sar_cmp_noise         0.52 mV    0.57 mV    0.48 mV    0.44 mV         0.41 mV
-c11p_0 (fF)           50.863     55.877     45.858     50.818          50.892
-c12 (fF)              50.863     55.877     45.858     50.821          50.822
-ci1 (fF)              1605.2     1765.9     1444.9     1605.2          1605.6
-c21 (fF)              101.18     111.21     91.18      101.24          101.02
-c22 (fF)              6.569      7.196      5.943      6.570           6.584
-ci2 (fF)              201.95     222.05     181.90     202.13          201.76
-ota1_gain             2446       1464       3153       2408            2422
-ota1_ugbw (MHz)       25.6       18.8       33.5       25.4            25.7
-ota1_slew (V/us)      11.3       11.8       12.6       12.4            11.9
-ota1_swing (V)        0.308      0.212      0.369      0.308           0.310
-ota1_noise (nV/√Hz)   24.9       32.2       20.0       24.9            24.8
-ota1_noise_bw         25.1 MHz   18.4 MHz   32.8 MHz   24.8 MHz        25.2 MHz
-ota2_gain             2248       1365       2849       2245            2180
-ota2_ugbw (MHz)       34.1       25.1       44.6       34.0            34.4
-ota2_slew (V/us)      15.5       13.8       17.7       15.7            15.7
-ota2_swing (V)        0.296      0.203      0.367      0.287           0.300
-ota2_noise (nV/√Hz)   48.4       63.0       38.5       48.5            48.2
-ota2_noise_bw         30.3 MHz   22.7 MHz   39.0 MHz   30.4 MHz        30.5 MHz
-loop_cmp_offset       -0.32 mV   -0.32 mV   -0.41 mV   9.99 mV         6.06 mV
-loop_cmp_noise        0.63 mV    0.71 mV    0.58 mV    0.56 mV         0.68 mV
-cpu_s                 34         34         51         37              36
-====================  =========  =========  =========  ==============  ==============
+======================  ============  ============  ============  ============  ============  ============
+figure                  tt            ss_hot        ss_cold       ff_cold       tt sample 1   tt sample 2 
+======================  ============  ============  ============  ============  ============  ============
+vref (V)                0.99989       0.99990       0.99990       0.99988       0.99989       0.99989     
+vcm (V)                 0.49995       0.49995       0.49995       0.49994       0.50036       0.49990     
+vcmi (V)                0.29997       0.29997       0.29997       0.29996       0.30035       0.30007     
+vocm (V)                0.59993       0.59994       0.59994       0.59993       0.60052       0.59963     
+sar_unit_0 (fF)         38.300        42.066        42.040        34.542        38.213        38.243      
+sar_unit_1 (fF)         38.300        42.066        42.040        34.542        38.385        38.375      
+sar_half (fF)           19.149        21.015        21.002        17.286        19.185        19.207      
+sar_top_par (fF)        14.61         14.60         14.34         14.67         14.61         14.60       
+sar_cmp_offset (mV)     0.00          0.00          0.00          0.00          7.09          -4.86       
+sar_cmp_noise (mV)      0.52          0.57          0.37          0.48          0.44          0.41        
+c11p_0 (fF)             50.863        55.877        55.844        45.858        50.818        50.892      
+c12 (fF)                50.863        55.877        55.844        45.858        50.821        50.822      
+ci1 (fF)                1605.2        1765.9        1764.8        1444.9        1605.2        1605.6      
+c21 (fF)                105.10        115.13        115.06        95.09         105.19        105.06      
+c22 (fF)                6.569         7.196         7.191         5.943         6.575         6.542       
+ci2 (fF)                201.95        222.04        221.91        181.90        201.87        201.99      
+ota1_gain               2523          1533          2630          3419          2539          2503        
+ota1_ugbw (MHz)         25.0          18.3          27.7          32.7          24.8          25.1        
+ota1_slew (V/us)        10.9          9.9           9.8           12.1          11.0          10.8        
+ota1_swing (V)          0.420         0.309         0.340         0.464         0.419         0.422       
+ota1_noise (nV/rtHz)    26.0          33.5          21.3          20.9          26.0          25.9        
+ota1_noise_bw (MHz)     24.4          17.9          27.1          31.9          24.0          24.4        
+ota2_gain               2202          1387          2342          2934          2209          2145        
+ota2_ugbw (MHz)         27.3          20.1          31.3          35.9          27.2          27.5        
+ota2_slew (V/us)        11.5          10.4          11.0          12.9          11.6          11.5        
+ota2_swing (V)          0.390         0.301         0.298         0.439         0.385         0.394       
+ota2_noise (nV/rtHz)    50.6          65.7          41.7          40.5          50.8          50.4        
+ota2_noise_bw (MHz)     23.5          17.6          27.0          30.2          23.4          23.7        
+loop_cmp_offset (mV)    -0.32         -0.32         -0.03         -0.44         8.70          3.87        
+loop_cmp_noise (mV)     0.64          0.97          0.35          0.59          0.36          0.62        
+======================  ============  ============  ============  ============  ============  ============
 
 The amplifier noise floors are given as the square root of ``ota1_noise`` and
 ``ota2_noise``. Without mismatch every unit and half of an array comes out
 equal. In sample 1 the eight SAR units range from 38.213 to 38.385 fF (0.16%
-standard deviation), and no unit equals its value in sample 2. The SAR comparator's thresholds after a high and after a low
-decision differ by one bisection step (0.06 mV) in both samples.
+standard deviation), and no unit equals its value in sample 2.
 
 The flicker terms, left out of the noise figures, have their corners at 57.5
 to 72.5 kHz for ota1 and 60.6 to 78.6 kHz for ota2 over the three corners (ota1 at tt:
@@ -231,41 +230,27 @@ ota1 and 17.3 MHz for ota2 at tt, with 83.2 and 82.0 degrees of margin.
 CPU time
 --------
 
-CPU seconds of each deck in the tt run above; every run went through on its
-first ngspice setting.
+CPU seconds of each deck in the ff_cold run of the table above (33 s in all);
+every deck went through on its first ngspice setting.
 
 =====  ======  ===  =========  =========  =========  =========  =======  =========  ========  =========
 caps   refgen  vx   ota1_loop  ota1_step  ota2_loop  ota2_step  sar_cmp  sar noise  loop_cmp  loop noise
 =====  ======  ===  =========  =========  =========  =========  =======  =========  ========  =========
-0.2    0.2     1.3  4.2        2.1        9.8        3.3        6.1      0.3        6.5       0.4
+0.3    0.3     1.2  3.4        2.7        8.1        4.1        5.1      0.2        7.5       0.4
 =====  ======  ===  =========  =========  =========  =========  =======  =========  ========  =========
 
 ota2_loop is the slowest deck, because its operating point, with the loop
-comparator on the outputs, needs source stepping after gmin stepping fails. It
-took 16.5 s at ff_cold.
+comparator on the outputs, needs source stepping after gmin stepping fails.
 
 Planted fault
 -------------
 
-``tests/faults/ota1_pair_length.patch`` draws ota1's input pair at 0.5 um in
-place of 1 um. ``make blockparams`` at tt on a copy of commit 017ff92 with the
-patch applied moved the ota1 figures as follows, and left every other figure
-unchanged.
-
-=================  ===========  ===========  ========
-figure             as built     with fault   change
-=================  ===========  ===========  ========
-ota1_gain          2446         2171         -1.03 dB
-ota1_ugbw          25.6 MHz     31.3 MHz     +22.5%
-ota1_noise         6.18e-16     4.70e-16     -23.9%
-ota1_noise_bw      25.1 MHz     30.9 MHz     +23.1%
-ota1_slew          11.3 V/us    11.5 V/us    +1.3%
-ota1_swing         0.308 V      0.307 V      -0.5%
-=================  ===========  ===========  ========
-
-The flicker term of ota1, which is not in ``ota1_noise``, rose by 51% and its
-corner moved from 66 kHz to 131 kHz. The fault has no ``[[fault]]`` entry yet,
-because no row of the model exists to catch it.
+The model's planted circuit fault is ``tests/faults/ci1_half_area.patch``: Ci1
+drawn 23.1 um square, the side of half its area, so that the first coefficient
+of the loop doubles. model_snr at ss_hot fell from 78.66 dB to 43.86 dB with it
+(``signoff sim`` on patched copies), and the snr row catches it. ota1's input
+pair at half length, the first candidate, moved ota1's gain by -1.03 dB at tt and
+the SNR at ss_hot by 0.05 dB (78.61 dB), so no model row could catch it.
 
 Known limits
 ------------
