@@ -385,10 +385,13 @@ trap).
 
 Every row holds at every crossing. The ota2_ac transient at ss_hot_bcs had
 stopped with a timestep too small under gear, so the bench now uses trap
-(Integrator amplifiers). No block was changed for the crossings. With the
-rework but before the loop-comparator gate was latched, the ramp at ff_hot_low
-gave 42.3 mV in mismatch samples 1 and 2 (493 s of CPU each) and convert_edge
-gave +0.404 LSB12 at 71.25 uW (2309 s of CPU).
+(Integrator amplifiers). No block was changed for the crossings. The ramp at
+ff_hot_low, on the drawn core's extraction with conversions back to back, gave
+42.3 mV in mismatch samples 1 and 2 (407 and 412 s of CPU). With the rework
+but before the loop-comparator gate was latched, convert_edge there gave
++0.404 LSB12 at 71.25 uW (2309 s of CPU). The frame was started again on the
+final blocks but stopped unfinished, so that CI had the cores, and has not
+been run since.
 
 Sequencer
 ---------
