@@ -8,7 +8,9 @@ integrator common mode from power-up, both modulator stages
 
 .include spice/dsm_stage1.spice
 .include spice/dsm_stage2.spice
-.option method=trap reltol=1e-3 trtol=10 rshunt=1e12
+* trtol at its default: with 10 the run stopped at ss_cold during the supply ramp,
+* naming vref, once C21 was built from units
+.option method=trap reltol=1e-3 rshunt=1e12
 .param vin=0.03225 vcm_in=0.45
 
 * supplies, reference and bias; the reference comes up with the supply, because

@@ -128,9 +128,8 @@ pattern of k = 1 (``lvlp`` 0x57, ``lvln`` 0x55) and the loop bit repeats
 lift the first summing node's common mode from 0.30 V to 0.365 V at tt. The
 bench prints the larger common-mode error of the two amplifiers against the
 ``vocm`` node, averaged over the clock that ends 16 clocks after the supply is
-up. It integrates with trap at reltol 1e-3 and trtol 10, which takes 40 to
-50 s of CPU a corner and reads about 1 mV higher than reltol 1e-4 (ota1 1.9 mV,
-ota2 6.6 mV at tt). Figures are computed from the written tables by
+up. It integrates with trap at reltol 1e-3 and the default trtol, which reads
+about 1 mV higher than reltol 1e-4 (ota1 1.9 mV, ota2 6.6 mV at tt). Figures are computed from the written tables by
 ``benches/ota_measure.py``.
 
 Results

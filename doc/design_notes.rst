@@ -81,7 +81,12 @@ each clock, and a loose time step moves it. At tt, trap at reltol 1e-4 gave
 1.9 mV (ota1) and 6.6 mV (ota2) in 178 s of CPU, reltol 1e-3 gave 2.9 and
 7.7 mV in 70 s, reltol 1e-3 with trtol 10 gave 3.2 and 7.8 mV in 45 s, and
 trtol 14 gave 0.6 and 5.4 mV. abstol 1e-10 with vntol 1e-5 moved ota1 by 2 mV.
-KLU saved nothing. The bench runs trap at reltol 1e-3 with trtol 10.
+KLU saved nothing. The bench ran trap at reltol 1e-3 with trtol 10 until
+C21 was built from units. It then stopped at ss_cold at 0.57 us, during the
+supply ramp, naming ``vref`` (CI run at commit 80e182a), and did so again with
+gear and with rshunt of 1e11. At the default trtol it ran every corner through
+(7.9, 7.4, 5.9 and 9.1 mV at tt, ss_hot, ss_cold and ff_cold, ``signoff sim``),
+so the bench now keeps trtol at its default.
 
 Integrator amplifiers
 ---------------------
