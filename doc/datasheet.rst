@@ -91,9 +91,18 @@ The table gives every row of the specification with the least, typical and
 greatest value over the corners of the run named in its first line. The
 typical value is the median at tt. The level column says whether a figure
 comes from the schematic (the kit's transistors and capacitors with
-estimated wire loads), from an extracted layout or from the model.
+estimated wire loads), from an extracted layout or from the model. The status
+is signoff's verdict in that run.
 
 .. include:: datasheet_table.rst
+
+In that run cm_start stopped at ss_cold during the supply ramp, so signoff
+recorded no cm_start figure at all. The bench was then run with ngspice's
+default trtol (``signoff sim`` of commit 8e451c2) and gave 7.9, 7.4, 5.9 and
+9.1 mV at tt, ss_hot, ss_cold and ff_cold, against the limit of 25 mV. The
+model rows take their block figures from schematic simulations made in the
+same bench run. The ramp simulates the drawn core's extraction, with refgen
+from its schematic.
 
 Area and power
 --------------
@@ -101,7 +110,9 @@ Area and power
 The drawn coarse core (unit array, replica, switches, drivers and StrongARM
 comparator) is 16201 um2, from its layout's bounding box. The rest of the
 analog macro is not drawn. The routed sequencer occupies a 230 um square die
-in the stock flow. The analog supply power at typical is given in the table.
+in the stock flow, with 1131 cells after the flow's synthesis (16423 um2 of
+cells). The analog supply power at typical is 76.7 uW, and the reference
+draws another 10.9 to 11.1 uW from vref.
 
 Plots
 -----

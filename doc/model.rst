@@ -289,8 +289,10 @@ sample  INL (LSB13)      uncalibrated         unit sd %   C11 sd %
 ======  ===============  ===================  ==========  ==========
 
 The unit columns give the drawn spread of the eight coarse units and of the
-C11 halves, which differ from sample to sample. In sample 7 the calibration
-removes little of the error, and why was not looked into. The three DC inputs of the
+C11 halves, which differ from sample to sample. In sample 7 the worst point is
+the last group of the ramp, at the top of the input range, where the
+calibrated curve falls by 1.7 LSB13; elsewhere it stays within about 0.5 LSB13
+(the datasheet's INL plot). The three DC inputs of the
 specification give the codes -25373, 1396 and 29271 with the nominal figures of
 ``tests/cases/model_params_nominal.txt`` (``make convert``), against ideal codes
 of -25369, 1396 and 29268.

@@ -11,6 +11,10 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIGS = [ROOT / "signoff" / "rakezoom.limits.toml", ROOT / "signoff" / "rakezoom.toml"]
 TYPICAL = "tt"
+# benches whose figures are not the netlist level that signoff names: the model benches simulate
+# their block figures on the schematic, and the ramp takes the drawn core's extraction
+LEVELS = {"model_snr": "model", "model_inl": "model", "model_trim": "model",
+          "sar_ramp": "extracted core"}
 
 
 class DatasheetError(Exception):
@@ -27,7 +31,8 @@ def rows(configs=CONFIGS):
                 limit.append(f"min {spec['min']:g}")
             if "max" in spec:
                 limit.append(f"max {spec['max']:g}")
-            found.append({"name": spec["name"], "about": spec.get("about", spec["name"]),
+            found.append({"name": spec["name"], "bench": spec["figure"].split(".")[0],
+                          "about": spec.get("about", spec["name"]),
                           "unit": spec.get("unit", ""), "limit": ", ".join(limit) or "none",
                           "stretch": spec.get("stretch", False)})
     return found
@@ -60,7 +65,8 @@ def read_status(path):
         cells = [cell.strip().replace("\\|", "|") for cell in line.strip().strip("|").split(" | ")]
         if len(cells) != 8:
             raise DatasheetError(f"{path}: not a table line: {line!r}")
-        status[cells[0]] = cells[7]
+        # the level column says where a figure comes from, so the status keeps only the verdict
+        status[cells[0]] = cells[7].replace(" on the schematic", "")
     return status
 
 
@@ -77,7 +83,7 @@ def characteristics(spec_rows, values, status):
             "least": f"{min(numbers):.4g}" if numbers else "",
             "typical": f"{statistics.median(typical):.4g}" if typical else "",
             "greatest": f"{max(numbers):.4g}" if numbers else "",
-            "level": ", ".join(levels),
+            "level": LEVELS.get(row.get("bench"), ", ".join(levels)) if measured else "",
             "status": status.get(row["about"], status.get(row["name"], "not in the run")),
         })
     return table

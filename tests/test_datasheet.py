@@ -23,10 +23,11 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 | worst \\|error\\| | at most 4 | 1.5 | LSB12 | tt | -0.5 | 1.5 | met on the schematic |
 """
 
-ROWS = [{"name": "ota1_gain", "about": "open-loop gain", "unit": "dB", "limit": "min 60", "stretch": False},
-        {"name": "codes_dc", "about": "worst |error|", "unit": "LSB12", "limit": "min -4, max 4",
+ROWS = [{"name": "ota1_gain", "bench": "ota1_ac", "about": "open-loop gain", "unit": "dB", "limit": "min 60",
          "stretch": False},
-        {"name": "snr", "about": "snr", "unit": "dB", "limit": "min 74", "stretch": False}]
+        {"name": "codes_dc", "bench": "convert", "about": "worst |error|", "unit": "LSB12",
+         "limit": "min -4, max 4", "stretch": False},
+        {"name": "snr", "bench": "model_snr", "about": "snr", "unit": "dB", "limit": "min 74", "stretch": False}]
 
 
 def write(tmp_path, values=VALUES, table=TABLE):
@@ -39,10 +40,16 @@ def test_least_typical_greatest(tmp_path):
     values, status = write(tmp_path)
     gain, codes, snr = datasheet.characteristics(ROWS, values, status)
     assert (gain["least"], gain["typical"], gain["greatest"]) == ("61.5", "66", "70.25")
-    assert gain["status"] == "met on the schematic" and gain["level"] == "schematic"
+    assert gain["status"] == "met" and gain["level"] == "schematic"
     assert (codes["least"], codes["typical"], codes["greatest"]) == ("-0.5", "0.25", "1.5")
-    assert codes["status"] == "met on the schematic"
+    assert codes["status"] == "met"
     assert snr["least"] == "" and snr["status"] == "not in the run"
+
+
+def test_model_rows_say_model(tmp_path):
+    values, status = write(tmp_path, VALUES + "snr,ss_hot,78.6,dB,schematic\n")
+    snr = datasheet.characteristics(ROWS, values, status)[2]
+    assert snr["level"] == "model" and snr["least"] == "78.6"
 
 
 def test_order_of_values_does_not_matter(tmp_path):
