@@ -23,97 +23,97 @@ clocks. A SystemVerilog sequencer runs the frame and decimates the bitstream.
 
 ## Results
 
-Every figure below is from the schematic (transistors of the kit with
-estimated wire loads) unless it says extracted or model. Each figure is the
-worst over the corners named. The runs are:
+Every figure below is from CI run E, the `.ci/run` of commit 80e182a on a
+clean clone with an empty HOME on an 8-core machine, with other simulations
+beside it. The level column says whether a figure comes from the schematic
+(the kit's transistors and capacitors with estimated wire loads), from the
+drawn core's extraction or from the model. Each figure is the worst over the
+corners named. doc/datasheet.rst gives every row with its least, typical and
+greatest value, and its plots.
 
-- CI run A: `.ci/run` on a clean clone of commit 8d8cd93, stopped by hand
-  after the ramp and the amplifier benches, because its converter frames showed
-  the amplifier rework at fault (below). The ramp bench and the coarse core
-  have not changed since.
-- Runs B: `signoff sim` at commit 978c913 of ota1_ac, ota2_ac and cm_start at
-  every corner on the amplifiers of this commit, and of convert and
-  convert_edge with C21 built from sixteen units (since withdrawn).
-- CI run C: the `.ci/run` of commit dcaea18, whose converter circuit and
-  amplifiers are those of this commit. The benches now add the coarse core's
-  wire loads by name, with the values its schematic carried then.
-- Runs D: `signoff sim` of model_snr at every corner and model_trim at tt and ss_hot, on
-  the real-number model with the nominal block figures of
-  `benches/blockparams_stub.py`, which simulates nothing (doc/model.rst).
-
-| row | limit | figure | where | run |
+| row | limit | figure | where | level |
 |---|---|---|---|---|
-| codes_dc | within +-4 LSB12 | -0.182 LSB12 (code 1393 for 21.3 mV); +0.062 at -387.1 mV, -0.024 at 446.6 mV | tt | C |
-| codes_edge | within +-4 LSB12 | +0.279 LSB12 at ss_cold and ss_hot (code 2118 for 32.25 mV); +0.091 at tt and ff_cold | 32.25 mV at 0.45 V common mode, k = 1; tt, ss_hot, ss_cold, ff_cold | C |
-| power | at most 300 uW | 75.76 uW (vref adds 11 uW) | tt, each DC input | C |
-| coarse_residue | at most 125 mV | 64.5 mV (ss_hot sample 2); every other run 34.3 to 44.4 mV; all 32 runs gave a value | 32-step ramp, 8 mismatch samples at each of tt, ss_hot, ss_cold, ff_cold | A |
-| ota1_gain | at least 60 dB | 61.9 dB | ss_hot, input common mode 0.225 V (vcmi - 75 mV) | B |
-| ota1_ugbw | at least 25 MHz | 34.0 MHz | ss_hot | B |
-| ota1_pm | at least 60 deg | 66.8 deg | ff_cold | B |
-| ota1_offset | within +-6 mV | -3.0 mV (mean - 3 sigma), 30 samples | tt | C |
-| ota2_pm | at least 60 deg | 79.9 deg | ff_cold | B |
-| cm_start | at most 25 mV | 10.5 mV | ss_cold, 16 clocks after power-up | B |
-| seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | Icarus | A |
-| snr | at least 74 dB | 79.70 dB (75.83 dB without the calibration); 80.23 to 80.62 dB at the other corners | model, stub figures; ss_hot | D |
-| snr_stretch | at least 80 dB | 79.70 dB, missed | model, stub figures; ss_hot | D |
-| offset_trimmed | within +-1 mV | -0.031 mV | model, stub figures; tt, ss_hot | D |
+| coarse_residue | at most 125 mV | 50.4 mV (tt sample 5); 32.3 to 50.4 mV over all 32 runs, each on its first ngspice setting | 32-step ramp, 8 mismatch samples at each of tt, ss_hot, ss_cold, ff_cold | extracted core |
+| ota1_gain | at least 60 dB | 61.7 dB | ss_hot, worst of three input common modes and +-215 mV of output | schematic |
+| ota1_ugbw | at least 25 MHz | 32.3 MHz | ss_hot | schematic |
+| ota1_pm | at least 60 deg | 67.0 deg | ff_cold | schematic |
+| ota1_offset | within +-6 mV | -3.73 mV (mean - 3 sigma), 30 samples | tt | schematic |
+| ota2_pm | at least 60 deg | 81.2 deg | ff_cold | schematic |
+| cm_start | at most 25 mV | 9.1 mV (ff_cold); 7.9, 7.4 and 5.9 mV at tt, ss_hot and ss_cold | 16 clocks after power-up; `signoff sim` of commit 8e451c2, because run E's ss_cold run stopped (below) | schematic |
+| codes_dc | within +-4 LSB12 | +0.062 LSB12 at -387.1 mV; +0.005 at 21.3 mV, -0.024 at 446.6 mV | tt | schematic |
+| codes_edge | within +-4 LSB12 | -0.096 LSB12 at tt and ff_cold; +0.091 at ss_hot and ss_cold | 32.25 mV at 0.45 V common mode, k = 1 | schematic |
+| power | at most 300 uW | 76.76 uW (vref adds 10.9 to 11.1 uW) | tt, each DC input | schematic |
+| snr | at least 74 dB | 78.6 dB (ss_hot); 79.3 to 80.3 dB at the other corners | -3 dBFS sine at 99.2 Hz, 2048 codes, calibrated | model |
+| inl | at most 2 LSB13 | 1.68 LSB13 (sample 7); 0.45 to 0.72 in the other seven samples | 8 mismatch samples at tt, calibrated | model |
+| model_agrees_dc | within +-3 LSB12 | -0.312 LSB12 at -387.1 mV; 0 and +0.188 at the other inputs | tt | model against schematic |
+| model_agrees_edge | within +-3 LSB12 | +0.188 LSB12 at tt and ff_cold; 0 at ss_hot and ss_cold | every corner | model against schematic |
+| seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | Icarus | RTL |
+| seq_setup, seq_hold | at least 0 ns | setup 197.29 ns (slow), hold 0.177 ns (fast) | routed, 5% derate | layout |
+| seq_route | 0 | 0 violations | routed | layout |
+| loop_gate (own row) | 0 | 0 errors | every corner | schematic |
+| snr_stretch | at least 80 dB | 78.6 dB at ss_hot, missed; 80.25 dB at ss_cold | | model |
+| offset_trimmed | within +-1 mV | -0.037 mV | every corner | model |
 
 The drawn coarse core (signoff/sar_core.toml, kind analog) is clean in the
 kit's KLayout DRC and matches in LVS. Its extracted netlist gives an end-level
 error of -2.01 mV at tt, -2.56 mV at ss_cold and -1.60 mV at ff_cold (the row
-end_level, within +-4 mV), and its area is 16201 um2 (133.4 um x 121.4 um,
-the stretch row core_area). On the extracted core the ramp gave 42.3 and
-40.3 mV at tt, mismatch samples 1 and 2. coarse_residue is judged on the
-schematic in CI, because 32 extracted ramp runs do not fit in CI's time
-(signoff/pending). The planted fault in the layout (one unit's bottom plate
-on its neighbour's switch) is caught by LVS.
+end_level, within +-4 mV), and its area is 16201 um2 (133.4 um x 121.4 um, the
+stretch row core_area). The ramp simulates the core's extraction, so
+coarse_residue is judged on the drawn core; signoff's status line names the
+schematic, because the ramp also takes refgen from its schematic.
 
 ![coarse core layout](doc/sar_core_layout.png)
 
 ota1 is judged at three input common modes, vcmi and vcmi +- 75 mV, because
 the C11 levels move the first integrator's virtual ground with the input common
 mode; convert_edge converts at the low end of the input common-mode range for
-the same reason.
+the same reason. The model takes its block figures from simulations of the
+blocks made in the same bench run at that corner (doc/block_parameters.rst).
 
-The model's figures stand for the model's equations only until the
-block-parameter script replaces the stub. model_inl stops in every mismatch
-sample with the stub, whose units do not differ.
+The four planted faults were caught in run E: ota1's tail mirror at ratio 1
+by ota1_ugbw, Ci1 drawn at half its area by the model's snr row, a search that
+reads k one step low by seq_bench, and a unit's bottom plate on its
+neighbour's switch by LVS.
 
-Not met or not built, and listed in `signoff/pending`: inl (model),
-model_agrees_dc and model_agrees_edge (model), the sequencer's flow rows, the
-coarse residue on the extracted core, the datasheet, the planted fault that
-moves a model figure, the three amplifier repairs and the C21 unit that were withdrawn, the
-converter deck's time and the CI time (below). CI prints the list.
+Run E failed on one item: cm_start at ss_cold stopped with a timestep too small
+during the supply ramp, because the bench ran with trtol 10. It now keeps the
+default trtol and met the row at every corner (the table). A second `.ci/run`
+on the final commit was started; its outcome is not recorded here.
+
+Listed in `signoff/pending`, which CI prints: the converter deck's CPU time and
+CI's wall time against the targets below, and the `tool:` row of
+coarse_residue, which stands because ngspice can stop a ramp run on a NaN in
+its Newton solution (no ramp run of run E stopped).
 
 ### CPU time
 
-`cpu_s`, printed by the command benches, is the CPU time of their ngspice and
-Icarus runs, with most of the eight cores busy.
+`cpu_s`, printed by the command benches, is the CPU time of their ngspice,
+Icarus and OpenROAD runs, taken in run E with other simulations beside it.
 
-| bench | runs | CPU a run | run |
-|---|---|---|---|
-| sar_ramp | 32 | 431 to 536 s on the first setting (26 runs); 488 to 841 s over two settings (5 runs), 1291 s over three (ff_cold sample 8) | A |
-| sar_ramp on the extracted core | 2 | 676 and 653 s | tt, by hand |
-| convert | 3 | 2197 to 2221 s (C); 2617 to 2621 s with C21 of sixteen units (B) | |
-| convert_edge | 4 | 2155 to 2374 s, 3397 s over two settings at ss_hot (C); 2603 to 2616 s with C21 of sixteen units (B) | |
-| ota1_ac, ota2_ac, cm_start | 4 each | under a minute each | B |
-| model_snr, model_trim | 4, 2 | 16 to 20 s and 9 s, Icarus alone, since the stub simulates nothing | D |
+| bench | runs | CPU a run |
+|---|---|---|
+| sar_ramp (extracted core) | 32 | 358 to 460 s, each on its first setting |
+| convert | 3 | 1918 s (-387.1 mV, first setting), 2425 s over two settings (21.3 mV), 4088 s over three (446.6 mV) |
+| convert_edge | 4 | 1806 to 1994 s on the first setting (ss_hot, ss_cold, ff_cold), 3181 s over three (tt) |
+| model_snr, model_inl, model_trim | 4, 8, 4 | 42 to 83 s, the block simulations included |
+| seq_flow | 1 | 338 s |
+| ota1_ac, ota2_ac, cm_start, loop_comparator | 4 each | under a minute each |
 
-`.ci/run` took 96 min on 8 cores in run C, against the 45 min aimed at, and
-the ramp alone took about 36 min of run A. Power-up and one frame take 2200
-to 2600 s of CPU at tt, against the 1200 s aimed at, and one ramp run 431 to
-536 s at its first setting, against 250 s. Both misses stand in
-`signoff/pending` (doc/design_notes.rst, Simulation time). C21 built from the
-C22 unit gave +18.9 LSB12 in convert_edge at ss_cold, so it was withdrawn and
-stands open there too.
+`.ci/run` took 108 min of wall time and 552 min of CPU in run E (ci_cpu_s
+33123), against the 45 min aimed at. A frame that runs through on its first
+setting takes 1806 to 1994 s of CPU, against 1200 s at tt and 1500 s at the
+other corners, and a stop at a falling p1 edge costs the time run so far
+(doc/design_notes.rst, Simulation time). One ramp run takes 358 to 460 s
+against 250 s. These misses stand in `signoff/pending`.
 
 ## Using it
 
 The project needs the `signoff` command, which judges every row: only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed is on the pending list. The machine must also have ngspice 45 with
-d_cosim and Icarus's ivlng, Icarus Verilog, Verilator, Yosys, KLayout and the IHP SG13G2
-PDK under `PDK_ROOT`.
+d_cosim and Icarus's ivlng, Icarus Verilog, Verilator, Yosys, KLayout, OpenROAD
+with OpenROAD-flow-scripts under `FLOW_HOME` (platform ihp-sg13g2) and the IHP
+SG13G2 PDK under `PDK_ROOT`.
 
 | command | what it does |
 |---|---|
@@ -126,6 +126,8 @@ PDK under `PDK_ROOT`.
 | `make crossed` | each block's shortest bench at the four crossed corners of corners/crossed.toml, then the ramp and one frame at the worst of them; not part of CI |
 | `make rtl` | the sequencer and search compiled for d_cosim |
 | `make blockparams CORNER=tt SAMPLES=2` | the model's block parameters at one corner, with mismatch samples at tt; not part of CI |
+| `make flow` | the sequencer through the stock OpenROAD flow, with its slack and violations |
+| `make datasheet RUN="..."` | doc/datasheet_table.rst and the plots in doc/plots from a finished `signoff run` (installs matplotlib) |
 
 Both `make convert` and `make test` install what they need from PyPI
 (numpy, pytest) and check that the tools are present. `.ci/run` runs
@@ -133,6 +135,7 @@ Both `make convert` and `make test` install what they need from PyPI
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with every row of the specification
 - doc/blocks.rst: the conversion frame, the search, the level pattern and the
   ports of every block
 - doc/blocks_sar.rst and doc/blocks_ota.rst: the coarse stage with its layout,
@@ -141,7 +144,7 @@ Both `make convert` and `make test` install what they need from PyPI
 - doc/model.rst: the real-number model, its noise, the unit-weight
   calibration and the model benches
 - doc/block_parameters.rst: the block figures that the model takes, how each
-  is simulated or estimated, and their values at three corners
+  is simulated or estimated, and their values at every corner
 - doc/design_review.rst: the review of the plan and of the built design, and
   what covers each finding
 - doc/design_notes.rst: design failures met while building, with cause and
