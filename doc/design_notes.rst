@@ -278,7 +278,7 @@ of commit 8d8cd93, six of the 32 runs still stopped on their first setting
 (tt samples 2 and 5, ss_cold sample 3, ff_cold samples 1, 2 and 8), each at a
 clock corner, and ff_cold sample 8 ran through only on its third (gear at
 rshunt 1e11). Every run gave a value. The converter frame of -387.1 mV at tt in
-that run (on the amplifier rework, since withdrawn), which stopped at 16.26 us on
+that run (on the amplifier rework), which stopped at 16.26 us on
 its first setting, ran past that point with rshunt
 1e11 and nothing else changed.
 
