@@ -224,16 +224,16 @@ The make target ``rtl`` in ``mk/rtl.mk`` builds both wrappers into
 Verification
 ------------
 
-``tests/seq/seq_bench.sv`` drives the sequencer from ``analog_standin``
-(``tests/seq/analog_standin.sv``), an ideal stand-in of the analog blocks that
-follows the sequencer's outputs and is kept apart from the checks. The array
-samples the input when ``track`` falls, and its threshold is s/2 with ``half``
-high, plus s for every unit up and minus s for every unit down, plus an offset
-that the testbench sets for each frame. The loop takes the C11 level as s times
-the high halves of the p side less those of the n side, with halves 0 to 7 from
-``lvlp`` and ``lvln`` and halves 8 to 15 at rest. It samples the input only
-when ``smp`` is high, is held at zero while ``frst`` is high, and decides ``v``
-at the rising edge while ``len`` is high.
+``tests/seq/seq_bench.sv`` drives the sequencer from the real-number model
+(``rtl/model/rakezoom_model.sv``) with the ideal blocks of
+``tests/cases/model_params_ideal.txt`` and no noise, so that its loop is
+exactly the one that the sequencer decodes. The array samples the input when
+``track`` falls, and its thresholds are s/2 plus s for every unit up and minus
+s for every unit down, plus an offset that the testbench sets on the model's
+comparator for each frame. The model's offset sits on ``vx``, so the testbench
+scales the input-referred offset by the array's share of the top plate (8 of
+8.5 units). ``tests/seq/analog_standin.sv``, an ideal stand-in with the same
+loop, still serves ``seq_reset``.
 
 The testbench applies one case a frame. The cases are:
 

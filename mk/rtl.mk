@@ -5,6 +5,9 @@ VERILATOR ?= verilator
 
 RTL_SOURCES := rtl/fine_weight_pkg.sv rtl/sar_search.sv rtl/sequencer.sv
 STANDIN     := tests/seq/analog_standin.sv
+MODEL       := rtl/model/rakezoom_model.sv
+# ideal blocks and no noise, so that the model's loop is the one the sequencer decodes
+MODEL_ARGS  := +model_params=tests/cases/model_params_ideal.txt +model_seed=1 +model_noise=0
 
 .PHONY: rtl seq-bench seq-reset seq-word seq-cosim-check seq-lint seq-cells fine-weight flow
 
@@ -22,13 +25,17 @@ build/seq/%.vvp: $(RTL_SOURCES) tests/seq/%.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $^
 
-build/seq/seq_bench.vvp build/seq/seq_reset.vvp: build/seq/%.vvp: $(RTL_SOURCES) $(STANDIN) tests/seq/%.sv
+build/seq/seq_reset.vvp: $(RTL_SOURCES) $(STANDIN) tests/seq/seq_reset.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $^
+
+build/seq/seq_bench.vvp: $(RTL_SOURCES) $(MODEL) tests/seq/seq_bench.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $^
 
 # the figure must be printed, so a run that stops early fails here
 seq-bench: build/seq/seq_bench.vvp
-	$(VVP) -n $< | tee build/seq/seq_bench.log
+	$(VVP) -n $< $(MODEL_ARGS) | tee build/seq/seq_bench.log
 	@grep -q '^failures = [0-9][0-9]*$$' build/seq/seq_bench.log
 
 # unknown outputs are the row's figure; a wrong result after a reset fails here

@@ -48,23 +48,29 @@ module seq_bench;
 
     sequencer dut (.*);
 
-    analog_standin analog (
-        .vin    (vin),
-        .offset (offset),
-        .clk    (clk),
-        .track  (track),
-        .half   (half),
-        .sen    (sen),
-        .up     (up),
-        .dn     (dn),
-        .lvlp   (lvlp),
-        .lvln   (lvln),
-        .frst   (frst),
-        .smp    (smp),
-        .len    (len),
-        .vset   (vset),
-        .cmp    (model_cmp),
-        .v      (v)
+    // the real-number model with ideal blocks, whose loop is the one the generator decodes
+    real inp;
+    real inn;
+    assign inp = 0.5 + vin / 2.0;
+    assign inn = 0.5 - vin / 2.0;
+
+    rakezoom_model analog (
+        .inp   (inp),
+        .inn   (inn),
+        .clk   (clk),
+        .track (track),
+        .half  (half),
+        .sen   (sen),
+        .up    (up),
+        .dn    (dn),
+        .lvlp  (lvlp),
+        .lvln  (lvln),
+        .frst  (frst),
+        .smp   (smp),
+        .len   (len),
+        .vset  (vset),
+        .cmp   (model_cmp),
+        .v     (v)
     );
 
     assign cmp = unknown_decision ? 1'bx : model_cmp;
@@ -186,6 +192,9 @@ module seq_bench;
             next_case++;
             vin    = inputs[current];
             offset = offsets[current];
+            // the offset is input-referred, and the model's sits on vx, behind the
+            // array's share of the top plate (8 units of the 8.5 there)
+            analog.sar_cmp_offset = offset * 8.0 / 8.5;
             unknown_clock = unknown_at[current] != 0 ? unknown_at[current] + 1 : -1;
         end else begin
             current = -1;

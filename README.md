@@ -81,9 +81,7 @@ default trtol and met the row at every corner (the table). A second `.ci/run`
 on the final commit was started; its outcome is not recorded here.
 
 Listed in `signoff/pending`, which CI prints: the converter deck's CPU time and
-CI's wall time against the targets below, the sequencer testbench, which still
-runs around an ideal stand-in of the analog blocks rather than the model, and
-the `tool:` row of
+CI's wall time against the targets below, and the `tool:` row of
 coarse_residue, which stands because ngspice can stop a ramp run on a NaN in
 its Newton solution (no ramp run of run E stopped).
 
