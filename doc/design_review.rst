@@ -28,7 +28,7 @@ Findings
      - serious
      - One coarse step moves one half of one side, alternating between the
        sides, so the level common mode moves by 31 mV at most.
-     - seq_bench (level pattern followed by the stand-in array at every k);
+     - seq_bench (level pattern followed by the model's C11 levels at every k);
        codes_dc at 446.6 and -387.1 mV
    * - R2
      - The fine weight was applied the wrong way round (6562 for 6104 counts a
@@ -199,13 +199,14 @@ Findings
        stayed within 32 mV, and it allowed 16 LSB16 where the worst error
        seen was 2. seq_word took its weight from the package it checked.
      - serious
-     - seq_bench converts residues of +-100 mV and +-95.6 mV through an
-       offset stand-in array, allows 8 LSB16 (the loop's worst decoding
+     - seq_bench converts residues of +-100 mV and +-95.6 mV through the
+       real-number model with its array offset per case, allows 8 LSB16 (the loop's worst decoding
        error within 0.8 of full scale, 7.83 LSB16, plus rounding) and checks
        the word against G and F0 typed in, within 0.6 LSB16. seq_word
        checks against 87955 and -33 typed in.
-     - seq_bench (149 failures with the gain high, 41 without the rounding
-       term); seq_word; tests/test_seq_tolerance.py
+     - seq_bench (149 failures with the gain high, on the model as on the
+       stand-in it first ran with; 41 without the rounding term, on the
+       stand-in); seq_word; tests/test_seq_tolerance.py
    * - L2
      - seq_bench counted ``valid`` pulses, not inputs. A reset in clock 60
        dropped one input, and the bench passed because it converted the
