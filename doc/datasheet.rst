@@ -119,22 +119,25 @@ Plots
 
 .. figure:: plots/model_spectrum.png
 
-   Spectrum of the model's calibrated code at the corner with the lowest SNR,
-   -3 dBFS sine near 100 Hz, coherent record without a window.
+   Spectrum of the model's calibrated code at the corner with the lowest SNR
+   (ss_hot), -3 dBFS sine at 99.2 Hz, 2048 codes, coherent record without a
+   window. Model, CI run E.
 
 .. figure:: plots/model_inl.png
 
    INL of the model before and after the unit-weight calibration, in the mismatch
-   sample with the largest calibrated INL.
+   sample with the largest calibrated INL (tt sample 7). Model, CI run E.
 
 .. figure:: plots/ota1_ac.png
 
-   ota1 open-loop gain and phase with 400 fF on each output.
+   ota1 open-loop gain and phase with 400 fF on each output, tt, at vcmi.
+   Schematic, CI run E.
 
 .. figure:: plots/sar_residue.png
 
-   Coarse residue over the 32-step ramp.
+   Coarse residue over the 32-step ramp, all 32 runs (four corners, eight
+   mismatch samples each). Extracted core, CI run E.
 
 .. figure:: sar_core_layout.png
 
-   Layout of the coarse core.
+   Layout of the coarse core, drawn by ``layout/sar_core.py``.
