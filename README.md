@@ -81,9 +81,11 @@ default trtol and met the row at every corner (the table). A second `.ci/run`
 on the final commit was started; its outcome is not recorded here.
 
 Listed in `signoff/pending`, which CI prints: the converter deck's CPU time and
-CI's wall time against the targets below, and the `tool:` row of
-coarse_residue, which stands because ngspice can stop a ramp run on a NaN in
-its Newton solution (no ramp run of run E stopped).
+CI's wall time, both against the targets below. Every ramp run of runs E and F
+ran on its first ngspice setting, so coarse_residue no longer has a pending
+row; the testbench still tries five settings, because ngspice has stopped ramp
+runs on a NaN in its Newton solution before (doc/design_notes.rst, Coarse
+stage).
 
 ### CPU time
 
