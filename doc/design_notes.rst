@@ -394,9 +394,10 @@ stopped with a timestep too small under gear, so the bench now uses trap
 ff_hot_low, on the drawn core's extraction with conversions back to back, gave
 42.3 mV in mismatch samples 1 and 2 (407 and 412 s of CPU). With the rework
 but before the loop-comparator gate was latched, convert_edge there gave
-+0.404 LSB12 at 71.25 uW (2309 s of CPU). The frame was started again on the
-final blocks but stopped unfinished, so that CI had the cores, and has not
-been run since.
++0.404 LSB12 at 71.25 uW (2309 s of CPU). On the final blocks the frame
+stopped with a timestep too small under its first two settings (23.017 us and
+52.259 us) and was ended by hand on its third, so that CI had the cores. It
+has no figure on the final blocks.
 
 Sequencer
 ---------
