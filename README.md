@@ -25,7 +25,11 @@ clocks. A SystemVerilog sequencer runs the frame and decimates the bitstream.
 
 Every figure below is from CI run E, the `.ci/run` of commit 80e182a on a
 clean clone with an empty HOME on an 8-core machine, with other simulations
-beside it. The level column says whether a figure comes from the schematic
+beside it. CI run F is the `.ci/run` of commit 8e451c2, which changed only
+cm_start's trtol. Where run F had finished a bench when this was written (unit
+tests, the sequencer checks, the core's sign-off, all 32 ramp runs, the
+amplifier benches, cm_start at every corner, the model benches and the flow),
+its figures equal run E's; its converter frames were still running. The level column says whether a figure comes from the schematic
 (the kit's transistors and capacitors with estimated wire loads), from the
 drawn core's extraction or from the model. Each figure is the worst over the
 corners named. doc/datasheet.rst gives every row with its least, typical and
@@ -39,7 +43,7 @@ greatest value, and its plots.
 | ota1_pm | at least 60 deg | 67.0 deg | ff_cold | schematic |
 | ota1_offset | within +-6 mV | -3.73 mV (mean - 3 sigma), 30 samples | tt | schematic |
 | ota2_pm | at least 60 deg | 81.2 deg | ff_cold | schematic |
-| cm_start | at most 25 mV | 9.1 mV (ff_cold); 7.9, 7.4 and 5.9 mV at tt, ss_hot and ss_cold | 16 clocks after power-up; `signoff sim` of commit 8e451c2, because run E's ss_cold run stopped (below) | schematic |
+| cm_start | at most 25 mV | 9.1 mV (ff_cold); 7.9, 7.4 and 5.9 mV at tt, ss_hot and ss_cold | 16 clocks after power-up; run F, because run E's ss_cold run stopped (below) | schematic |
 | codes_dc | within +-4 LSB12 | +0.062 LSB12 at -387.1 mV; +0.005 at 21.3 mV, -0.024 at 446.6 mV | tt | schematic |
 | codes_edge | within +-4 LSB12 | -0.096 LSB12 at tt and ff_cold; +0.091 at ss_hot and ss_cold | 32.25 mV at 0.45 V common mode, k = 1 | schematic |
 | power | at most 300 uW | 76.76 uW (vref adds 10.9 to 11.1 uW) | tt, each DC input | schematic |
@@ -77,8 +81,7 @@ neighbour's switch by LVS.
 
 Run E failed on one item: cm_start at ss_cold stopped with a timestep too small
 during the supply ramp, because the bench ran with trtol 10. It now keeps the
-default trtol and met the row at every corner (the table). A second `.ci/run`
-on the final commit was started; its outcome is not recorded here.
+default trtol and met the row at every corner in run F.
 
 Listed in `signoff/pending`, which CI prints: the converter deck's CPU time and
 CI's wall time, both against the targets below. Every ramp run of runs E and F
