@@ -488,6 +488,18 @@ and sometimes names a stale convergence message with it, so the testbench
 echoes its own line when ``done`` is high at the end, and only then is the
 interruption not a failure.
 
+**Frame stops on the falling p1 edge.** In CI runs E and F the tt frames
+stopped with a timestep too small at the same time points in both runs: 21.3 mV
+at 13.2576 us under trap with a 25 ns step, 446.6 mV at 43.7576 us under trap
+25 ns and at 21.2576 us under trap 20 ns, and convert_edge at 13.2576 us and
+18.7576 us. Every one of them falls 7.6 ns after a falling clock edge, where p1
+falls at tt, and ngspice records no cause. On a copy of the 446.6 mV deck an
+always-on weak keeper in place of the loop comparator's clocked one stopped at
+39.7576 us, and rshunt of 1e11 at 11.7576 us, both at the same phase. The
+three frames then ran through under gear, and the frames at the other corners
+on their first setting. The crossed frame at ff_hot_low stopped 17.1 ns after a
+rising edge and 8.5 ns after a falling one. The cause is not found.
+
 **SAR decisions under a loose step control.** xtrtol=7 had flipped a SAR
 decision 33 mV from its threshold on an earlier revision. On power-up and 12
 clocks at tt and 21.3 mV, xtrtol=7 took 237 s against 442 s, and both SAR
