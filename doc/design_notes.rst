@@ -496,8 +496,8 @@ at 13.2576 us under trap with a 25 ns step, 446.6 mV at 43.7576 us under trap
 falls at tt, and ngspice records no cause. On a copy of the 446.6 mV deck an
 always-on weak keeper in place of the loop comparator's clocked one stopped at
 39.7576 us, and rshunt of 1e11 at 11.7576 us, both at the same phase. The
-three frames then ran through under gear, and the frames at the other corners
-on their first setting. The crossed frame at ff_hot_low stopped 17.1 ns after a
+21.3 mV frame then ran through under trap 20 ns and the other two under gear,
+and the frames at the other corners on their first setting. The crossed frame at ff_hot_low stopped 17.1 ns after a
 rising edge and 8.5 ns after a falling one. The cause is not found.
 
 **SAR decisions under a loose step control.** xtrtol=7 had flipped a SAR
