@@ -29,8 +29,9 @@ beside it. CI run F is the `.ci/run` of commit 8e451c2, which besides
 documents and the plot script changed only cm_start's trtol. Where run F had
 finished a bench when this was written (unit tests, the sequencer checks, the
 core's sign-off, all 32 ramp runs, the amplifier benches, cm_start at every
-corner, the model benches and the flow), its figures equal run E's; its
-converter frames were still running. The level column says whether a figure
+corner, the model benches and the flow), its figures equal run E's, and the frames
+gave run E's codes too. Run F ended with SIGNOFF PASS on both configurations
+(22 of 22 rows) in 104.5 min and 562 min of CPU. The level column says whether a figure
 comes from the schematic (the kit's transistors and capacitors with estimated
 wire loads), from the drawn core's extraction or from the model. Each figure
 is the worst over the corners named. doc/datasheet.rst gives every row with its least, typical and
