@@ -14,6 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import adc_measure  # noqa: E402
+import blockparams  # noqa: E402
 import model  # noqa: E402
 import ota_measure  # noqa: E402
 
@@ -62,14 +63,6 @@ def sar_residue(spec, out):
     plt.close(figure)
 
 
-def printed(log, name):
-    """A figure that a bench printed as 'name = number' in its command log."""
-    for line in log.read_text().splitlines():
-        if line.startswith(f"{name} = "):
-            return float(line.split(" = ")[1])
-    raise PlotError(f"{log}: no {name}")
-
-
 def weights(folder):
     """Step weights that the bench's calibration wrote, as 'step next weight' lines."""
     found = {}
@@ -83,7 +76,7 @@ def worst_run(spec, bench, figure, key):
     runs = sorted((spec / bench).glob("*/command.log"))
     if not runs:
         raise PlotError(f"{spec / bench}: no runs")
-    return key(runs, key=lambda log: printed(log, figure)).parent
+    return key(runs, key=lambda log: blockparams.figure(log.read_text(), figure)).parent
 
 
 def model_spectrum(spec, out):
@@ -140,8 +133,8 @@ def main(arguments):
     try:
         for name in options.only:
             PLOTS[name](options.spec, options.out)
-    except (PlotError, ota_measure.MeasureError, adc_measure.MeasureError, model.ModelError, OSError,
-            KeyError, ValueError) as problem:
+    except (PlotError, ota_measure.MeasureError, adc_measure.MeasureError, model.ModelError,
+            blockparams.ParamsError, OSError, KeyError, ValueError) as problem:
         print(f"datasheet_plots: {problem}", file=sys.stderr)
         return 1
     return 0

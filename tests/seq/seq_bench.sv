@@ -193,8 +193,8 @@ module seq_bench;
             vin    = inputs[current];
             offset = offsets[current];
             // the offset is input-referred, and the model's sits on vx, behind the
-            // array's share of the top plate (8 units of the 8.5 there)
-            analog.sar_cmp_offset = offset * 8.0 / 8.5;
+            // units' share of the top plate's capacitance
+            analog.sar_cmp_offset = offset * analog.c_units / analog.c_vx;
             unknown_clock = unknown_at[current] != 0 ? unknown_at[current] + 1 : -1;
         end else begin
             current = -1;
