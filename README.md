@@ -95,23 +95,26 @@ stage).
 ### CPU time
 
 `cpu_s`, printed by the command benches, is the CPU time of their ngspice,
-Icarus and OpenROAD runs, taken in run E with other simulations beside it.
+Icarus and OpenROAD runs. The figures are from CI run F, the clean-clone run
+that passed; in it the crossed-corner frame ran beside CI for its first hour.
 
 | bench | runs | CPU a run |
 |---|---|---|
-| sar_ramp (extracted core) | 32 | 358 to 460 s, each on its first setting |
-| convert | 3 | 1918 s (-387.1 mV, first setting), 2425 s over two settings (21.3 mV), 4088 s over three (446.6 mV) |
-| convert_edge | 4 | 1806 to 1994 s on the first setting (ss_hot, ss_cold, ff_cold), 3181 s over three (tt) |
-| model_snr, model_inl, model_trim | 4, 8, 4 | 42 to 83 s, the block simulations included |
-| seq_flow | 1 | 338 s |
+| sar_ramp (extracted core) | 32 | 379 to 463 s, each on its first setting |
+| convert | 3 | 2067 s (-387.1 mV, first setting), 2526 s over two settings (21.3 mV), 4012 s over three (446.6 mV) |
+| convert_edge | 4 | 2007 to 2155 s on the first setting (ss_hot, ss_cold, ff_cold), 3139 s over three (tt) |
+| model_snr, model_inl, model_trim | 4, 8, 4 | 39 to 76 s, the block simulations included |
+| seq_flow | 1 | 325 s |
 | ota1_ac, ota2_ac, cm_start, loop_comparator | 4 each | under a minute each |
 
-`.ci/run` took 108 min of wall time and 552 min of CPU in run E (ci_cpu_s
-33123), against the 45 min aimed at. A frame that runs through on its first
-setting takes 1806 to 1994 s of CPU, against 1200 s at tt and 1500 s at the
-other corners, and a stop at a falling p1 edge costs the time run so far
-(doc/design_notes.rst, Simulation time). One ramp run takes 358 to 460 s
-against 250 s. These misses stand in `signoff/pending`.
+`.ci/run` took 104.5 min of wall time (ci_wall_s 6272) and 562 min of CPU
+(ci_cpu_s 33705) in run F, against the 45 min aimed at. A frame that runs
+through on its first setting takes 2007 to 2155 s of CPU, against 1200 s at
+tt and 1500 s at the other corners, and a stop at a falling p1 edge costs the
+time run so far (doc/design_notes.rst, Frame stops on the falling p1 edge).
+One ramp run takes 379 to 463 s against 250 s. The ramp's back-to-back
+conversions saved 17% of a run with the same codes at tt only, the one corner
+compared. These misses stand in `signoff/pending`.
 
 ## Using it
 
