@@ -96,7 +96,7 @@ stage).
 
 `cpu_s`, printed by the command benches, is the CPU time of their ngspice,
 Icarus and OpenROAD runs. The figures are from CI run F, the clean-clone run
-that passed; in it the crossed-corner frame ran beside CI for its first hour.
+that passed; the crossed-corner frame ran beside it for about 40 minutes.
 
 | bench | runs | CPU a run |
 |---|---|---|
