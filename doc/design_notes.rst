@@ -498,7 +498,35 @@ always-on weak keeper in place of the loop comparator's clocked one stopped at
 39.7576 us, and rshunt of 1e11 at 11.7576 us, both at the same phase. The
 21.3 mV frame then ran through under trap 20 ns and the other two under gear,
 and the frames at the other corners on their first setting. The crossed frame at ff_hot_low stopped 17.1 ns after a
-rising edge and 8.5 ns after a falling one. The cause is not found.
+rising edge and 8.5 ns after a falling one.
+
+**What the stops are.** The convert_edge deck of run F at tt was run again from
+its start with a preloaded library that unmasks the invalid-operation trap of
+the floating-point unit and logs where each trap falls. It stopped at
+13.2576 us, as in CI, and the first invalid operation of the whole run was a
+square root of a negative number inside psp103's eval, at the failing time
+point. The transistor being evaluated (an NMOS of ota2's p1 delay) saw
+-3.0e9 V on its drain and -2.5e9 V on its gate. A log of the largest node
+voltages at every Newton iteration from 13.2575 us on shows how it got there.
+The last accepted point is 13.25762 us, 7.1 ns after the falling clock edge.
+The next step, 0.59 ns, spans the fall of p1 at 13.2582 us, which resets the
+loop comparator and switches both integrators at once. Newton did not converge
+in 35 iterations, and its iterates swung the loop comparator's latch, its
+stack nodes (sa, sb, sc, vq, vqb) and the feedback units' stack nodes between
+-4.8 V and +10.6 V. ngspice then retries with a smaller step, but its OSDI
+interface evaluates the devices at the last Newton iterate (the solution vector
+of the failed attempt), where the built-in models extrapolate from their
+stored states. From such starts the iterates grew to 2e17 V, psp103 returned
+NaN, and every later retry, down to a step of 3e-20 s, began from NaN. This is
+why a stop repeats at the same time point, why ngspice names no cause or only
+the first free node (vref), why any change of the time grid moves it, and why
+pausing a run and resuming it ran it through. Nothing in the circuit is
+marginal there: in the saved waveforms of the same deck, v changes only when p1
+rises, and the loop comparator holds its decision through the reset. The ramp
+stops of earlier runs fell at the SAR comparator's clock edges, where the same
+kind of latch resets, but none of them was traced this way. The fault is in
+the simulator's retry, which the project does not change, so the benches keep
+their lists of settings.
 
 **SAR decisions under a loose step control.** xtrtol=7 had flipped a SAR
 decision 33 mV from its threshold on an earlier revision. On power-up and 12
@@ -508,6 +536,22 @@ came out the same, with vx - vr within 0.15 mV of the run at trtol 1. The
 flip was not met again, so no circuit fault was found there. Each change of
 v in clocks 16 to 23 at tt falls 16.4 ns after the rising clock edge, where p1 gated by len
 clocks the loop comparator, so the loop comparator is clocked when v moves.
+
+**Step control on the frames and the ramp.** The seven frames of run F were run
+again with ``set xtrtol=7`` and nothing else changed. Three stopped early, and
+every one that got through frame 0 gave fine results thousands of LSB16 away
+from run F (5026 against 1040 at 21.3 mV, 1658 against -590 at -387.1 mV), so
+the modulator's charge transfer needs the tight step control and the converter
+deck keeps trtol 1. Gear as the first setting of five frames ran ff_cold into a
+stop at 20.5 us, so it is no cure for the stops either. The other four ran
+through in 1699 to 1801 s of CPU beside other runs, with run F's codes at tt
+and a fine result 2 LSB16 from trap's at ss_hot and ss_cold. On the 32 ramp decks of run
+F, every looser setting tried flipped at least one decision that lies within
+a few mV of its threshold in a mismatch sample: xtrtol=7 (ff_cold samples 4
+and 5, 222 to 236 s against 379 to 393 s at ff_cold), trap with xtrtol=2 (tt
+samples 5 and 6, about 0.6 of the CPU), gear with xtrtol=2 (ff_cold sample 4)
+and trap alone (tt sample 6). The ramp therefore keeps gear at trtol 1, whose
+codes are the ones judged.
 
 Model
 -----

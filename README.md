@@ -86,7 +86,10 @@ during the supply ramp, because the bench ran with trtol 10. It now keeps the
 default trtol and met the row at every corner in run F.
 
 Listed in `signoff/pending`, which CI prints: the converter deck's CPU time and
-CI's wall time, both against the targets below. Every ramp run of runs E and F
+CI's wall time, both against the targets below. The frames that stop do so
+because ngspice, after a Newton failure, restarts its OSDI devices from the
+failed iterate, which can grow until the PSP model returns NaN
+(doc/design_notes.rst, What the stops are). Every ramp run of runs E and F
 ran on its first ngspice setting, so coarse_residue no longer has a pending
 row; the testbench still tries five settings, because ngspice has stopped ramp
 runs on a NaN in its Newton solution before (doc/design_notes.rst, Coarse
@@ -114,7 +117,10 @@ tt and 1500 s at the other corners, and a stop at a falling p1 edge costs the
 time run so far (doc/design_notes.rst, Frame stops on the falling p1 edge).
 One ramp run takes 379 to 463 s against 250 s. The ramp's back-to-back
 conversions saved 17% of a run with the same codes at tt only, the one corner
-compared. These misses stand in `signoff/pending`.
+compared. A looser step control (xtrtol 2 or 7, or trap in the ramp) took
+0.55 to 0.9 of the CPU, but changed the frames' fine results or flipped a
+ramp decision near its threshold (doc/design_notes.rst, Step control on the
+frames and the ramp), so none was kept. These misses stand in `signoff/pending`.
 
 ## Using it
 
