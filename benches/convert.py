@@ -32,14 +32,25 @@ VVP = "build/rtl/seq_cosim.vvp"
 LEVELS = ["dsm_stage1", "dsm_stage2", "sar_core", "rakezoom"]
 BRIDGE = "benches/cosim/seq_cosim.spice"
 EDGE_FRAMES = [(32.25, 0.45)]
-# ngspice settings, in the order tried: (method, print and largest step in ns,
-# reltol). A run that stops with a timestep too small (a Newton failure at one
-# time point) is run again on a finer grid, then with gear, always at reltol 1e-3.
+# ngspice settings: (method, print and largest step in ns, reltol), always at
+# reltol 1e-3. A run that stops with a timestep too small goes on to the next.
+# A deck stops at the same time point in every run, so each corner first tries
+# the method that ran all its frames through: gear at tt, where trap stopped
+# three frames of four, and trap at the other corners, where gear stopped
+# ff_cold.
 ATTEMPTS = [("trap", 25.0, 1e-3), ("trap", 20.0, 1e-3), ("gear", 25.0, 1e-3)]
+GEAR_FIRST = ("tt",)
 
 
 class ConvertError(Exception):
     pass
+
+
+def attempts(corner):
+    """ATTEMPTS in the order tried at a corner."""
+    if corner in GEAR_FIRST:
+        return [ATTEMPTS[2]] + ATTEMPTS[:2]
+    return list(ATTEMPTS)
 
 
 def ideal_code(vin_mv, vref=1.0):
@@ -181,7 +192,8 @@ def run(frames):
     params = model.parameter_script().measure(work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                               float(os.environ["SIGNOFF_TEMP"]))
     log = spicerun.run(work, "convert", lambda settings: deck(
-        os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, frames, vvp, settings), ATTEMPTS)
+        os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, frames, vvp, settings),
+        attempts(os.environ["SIGNOFF_CORNER"]))
     rows = read_codes(codes, len(frames))
     errors = [error_lsb12(row["code"], vin_mv, vref) for row, (vin_mv, _) in zip(rows, frames)]
     for index, (row, (vin_mv, common)) in enumerate(zip(rows, frames)):

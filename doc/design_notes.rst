@@ -526,7 +526,10 @@ rises, and the loop comparator holds its decision through the reset. The ramp
 stops of earlier runs fell at the SAR comparator's clock edges, where the same
 kind of latch resets, but none of them was traced this way. The fault is in
 the simulator's retry, which the project does not change, so the benches keep
-their lists of settings.
+their lists of settings. Because a deck stops at the same point in every run,
+the converter benches try gear first at tt, where trap stopped three of the
+four frames in runs E and F and gear ran all four through, and trap first at
+the other corners, where gear stopped ff_cold.
 
 **SAR decisions under a loose step control.** xtrtol=7 had flipped a SAR
 decision 33 mV from its threshold on an earlier revision. On power-up and 12

@@ -97,8 +97,12 @@ def test_every_attempt_keeps_reltol_1e3_or_tighter(tmp_path):
         assert f"\ntran {step_ns:g}n " in text
 
 
-def test_first_attempt_is_the_plain_deck():
-    assert convert.ATTEMPTS[0] == ("trap", 25.0, 1e-3)
+def test_first_attempt_follows_the_corner():
+    assert convert.attempts("ss_hot") == convert.ATTEMPTS
+    assert convert.attempts("ss_hot")[0] == ("trap", 25.0, 1e-3)
+    assert convert.attempts("tt")[0] == ("gear", 25.0, 1e-3)
+    assert sorted(convert.attempts("tt")) == sorted(convert.ATTEMPTS)
+    assert len(set(convert.ATTEMPTS)) == len(convert.ATTEMPTS)
 
 
 def test_levels_listed_by_signoff_are_not_included_again(tmp_path):
@@ -170,6 +174,7 @@ def test_run_prints_the_agreement_after_the_frame(tmp_path, monkeypatch, capsys)
     def frame(folder, name, deck, attempts):
         # the block figures come first, so that a failure there costs no frame
         assert len(fake.measured) == 1
+        assert attempts == convert.attempts("tt")
         deck(attempts[0])
         (pathlib.Path(folder) / "codes.txt").write_text("0 0 1038 1393 0\n")
         return "idda = -6.3e-05\niref = -1.1e-05\n"
@@ -178,8 +183,9 @@ def test_run_prints_the_agreement_after_the_frame(tmp_path, monkeypatch, capsys)
     monkeypatch.setattr(convert.model, "parameter_script", lambda: fake)
     monkeypatch.setattr(convert.spicerun, "run", frame)
     monkeypatch.chdir(tmp_path)
-    for name, value in {"SIGNOFF_DIR": work, "SIGNOFF_VDD": "1.2", "SIGNOFF_VREF": "1.0", "SIGNOFF_TEMP": "27",
-                        "SIGNOFF_HEADER": work / "header.spice", "SIGNOFF_NETLIST": cells}.items():
+    for name, value in {"SIGNOFF_DIR": work, "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_VREF": "1.0",
+                        "SIGNOFF_TEMP": "27", "SIGNOFF_HEADER": work / "header.spice",
+                        "SIGNOFF_NETLIST": cells}.items():
         monkeypatch.setenv(name, str(value))
     convert.run([(21.3, 0.5)])
     out = capsys.readouterr().out
