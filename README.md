@@ -31,7 +31,12 @@ finished a bench when this was written (unit tests, the sequencer checks, the
 core's sign-off, all 32 ramp runs, the amplifier benches, cm_start at every
 corner, the model benches and the flow), its figures equal run E's, and the frames
 gave run E's codes too. Run F ended with SIGNOFF PASS on both configurations
-(22 of 22 rows) in 104.5 min and 562 min of CPU. The level column says whether a figure
+(22 of 22 rows) in 104.5 min and 562 min of CPU. CI run G, the `.ci/run` of
+commit b8033fb on a clean clone with an empty HOME on the same machine with
+nothing beside it, ran the tt frames on gear first and ended with SIGNOFF PASS
+on both configurations (22 of 22 rows, every planted fault caught) in 62.9 min
+and 451 min of CPU. Its figures equal run E's, except the power at tt, which
+the gear runs give as 76.69 to 76.73 uW (vref 10.90 to 11.04 uW). The level column says whether a figure
 comes from the schematic (the kit's transistors and capacitors with estimated
 wire loads), from the drawn core's extraction or from the model. Each figure
 is the worst over the corners named. doc/datasheet.rst gives every row with its least, typical and
@@ -98,29 +103,32 @@ stage).
 ### CPU time
 
 `cpu_s`, printed by the command benches, is the CPU time of their ngspice,
-Icarus and OpenROAD runs. The figures are from CI run F, the clean-clone run
-that passed; the crossed-corner frame ran beside it for about 40 minutes.
+Icarus and OpenROAD runs. The figures are from CI run G, with nothing else on
+the machine.
 
 | bench | runs | CPU a run |
 |---|---|---|
-| sar_ramp (extracted core) | 32 | 379 to 463 s, each on its first setting |
-| convert | 3 | 2067 s (-387.1 mV, first setting), 2526 s over two settings (21.3 mV), 4012 s over three (446.6 mV) |
-| convert_edge | 4 | 2007 to 2155 s on the first setting (ss_hot, ss_cold, ff_cold), 3139 s over three (tt) |
-| model_snr, model_inl, model_trim | 4, 8, 4 | 39 to 76 s, the block simulations included |
-| seq_flow | 1 | 325 s |
+| sar_ramp (extracted core) | 32 | 317 to 469 s, each on its first setting |
+| convert | 3 | 2044 to 2085 s, gear, each on its first setting |
+| convert_edge | 4 | 1602 to 1776 s on trap (ss_hot, ss_cold, ff_cold), 2046 s on gear (tt), each on its first setting |
+| model_snr, model_inl, model_trim | 4, 8, 4 | 35 to 63 s, the block simulations included |
+| seq_flow | 1 | 327 s |
 | ota1_ac, ota2_ac, cm_start, loop_comparator | 4 each | under a minute each |
 
-`.ci/run` took 104.5 min of wall time (ci_wall_s 6272) and 562 min of CPU
-(ci_cpu_s 33705) in run F, against the 45 min aimed at. A frame that runs
-through on its first setting takes 2007 to 2155 s of CPU, against 1200 s at
-tt and 1500 s at the other corners, and a stop at a falling p1 edge costs the
-time run so far (doc/design_notes.rst, Frame stops on the falling p1 edge).
-One ramp run takes 379 to 463 s against 250 s. The ramp's back-to-back
-conversions saved 17% of a run with the same codes at tt only, the one corner
-compared. A looser step control (xtrtol 2 or 7, or trap in the ramp) took
-0.55 to 0.9 of the CPU, but changed the frames' fine results or flipped a
-ramp decision near its threshold (doc/design_notes.rst, Step control on the
-frames and the ramp), so none was kept. These misses stand in `signoff/pending`.
+`.ci/run` took 62.9 min of wall time (ci_wall_s 3775) and 451 min of CPU
+(ci_cpu_s 27072) in run G, against the 45 min aimed at. In run F it took
+104.5 min, because three tt frames stopped and ran again (2526 to 4012 s over
+two or three settings). The stops are deterministic for a deck, and gear ran
+all four tt frames through, so the converter benches now try gear first at tt
+(doc/design_notes.rst, What the stops are). A frame takes 1602 to 2085 s of
+CPU, against 1200 s at tt and 1500 s at the other corners. One ramp run takes
+317 to 469 s against 250 s, and the 32 runs come first and fill the machine
+for about 25 minutes. The ramp's back-to-back conversions saved 17% of a run
+with the same codes at tt only, the one corner compared. A looser step
+control (xtrtol 2 or 7, or trap in the ramp) took 0.55 to 0.9 of the CPU, but
+changed the frames' fine results or flipped a ramp decision near its threshold
+(doc/design_notes.rst, Step control on the frames and the ramp), so none was
+kept. These misses stand in `signoff/pending`.
 
 ## Using it
 
