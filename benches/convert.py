@@ -36,10 +36,10 @@ EDGE_FRAMES = [(32.25, 0.45)]
 # reltol 1e-3. A run that stops with a timestep too small goes on to the next.
 # A deck stops at the same time point in every run, so each corner first tries
 # the method that ran all its frames through: gear at tt, where trap stopped
-# three frames of four, and trap at the other corners, where gear stopped
-# ff_cold.
+# three frames of four, and at the crossed corner ff_hot_low, and trap at the
+# other corners, where gear stopped ff_cold.
 ATTEMPTS = [("trap", 25.0, 1e-3), ("trap", 20.0, 1e-3), ("gear", 25.0, 1e-3)]
-GEAR_FIRST = ("tt",)
+GEAR_FIRST = ("tt", "ff_hot_low")
 
 
 class ConvertError(Exception):

@@ -396,8 +396,12 @@ ff_hot_low, on the drawn core's extraction with conversions back to back, gave
 but before the loop-comparator gate was latched, convert_edge there gave
 +0.404 LSB12 at 71.25 uW (2309 s of CPU). On the final blocks the frame
 stopped with a timestep too small under its first two settings (23.017 us and
-52.259 us) and was ended by hand on its third, so that CI had the cores. It
-has no figure on the final blocks.
+52.259 us) and was ended by hand on its third, so that CI had the cores. The
+deck of CI run G's ff_cold frame, given the ff_hot_low header, stopped again
+at 23.017 us under trap and ran through under gear: k = 1, fine -1470, code
+2123 against the ideal 2114, an error of +0.591 LSB12 at 71.22 uW (vref
+11.94 uW), in 1604 s of CPU. The bench therefore tries gear first at
+ff_hot_low too.
 
 Sequencer
 ---------
@@ -517,10 +521,11 @@ stack nodes (sa, sb, sc, vq, vqb) and the feedback units' stack nodes between
 interface evaluates the devices at the last Newton iterate (the solution vector
 of the failed attempt), where the built-in models extrapolate from their
 stored states. From such starts the iterates grew to 2e17 V, psp103 returned
-NaN, and every later retry, down to a step of 3e-20 s, began from NaN. This is
-why a stop repeats at the same time point, why ngspice names no cause or only
-the first free node (vref), why any change of the time grid moves it, and why
-pausing a run and resuming it ran it through. Nothing in the circuit is
+NaN, and every later retry, down to a step of 3e-20 s, began from NaN. With
+itl4 at 100 the deck stopped at the same point. This is why a stop repeats at
+the same time point, why ngspice names no cause or only the first free node
+(vref), why any change of the time grid moves it, and why pausing a run and
+resuming it ran it through. Nothing in the circuit is
 marginal there: in the saved waveforms of the same deck, v changes only when p1
 rises, and the loop comparator holds its decision through the reset. The ramp
 stops of earlier runs fell at the SAR comparator's clock edges, where the same
@@ -529,7 +534,8 @@ the simulator's retry, which the project does not change, so the benches keep
 their lists of settings. Because a deck stops at the same point in every run,
 the converter benches try gear first at tt, where trap stopped three of the
 four frames in runs E and F and gear ran all four through, and trap first at
-the other corners, where gear stopped ff_cold.
+the other corners, where gear stopped ff_cold. The crossed corner ff_hot_low,
+outside CI, also takes gear first (Crossed corners).
 
 **SAR decisions under a loose step control.** xtrtol=7 had flipped a SAR
 decision 33 mV from its threshold on an earlier revision. On power-up and 12
