@@ -49,7 +49,7 @@ class ConvertError(Exception):
 def attempts(corner):
     """ATTEMPTS in the order tried at a corner."""
     if corner in GEAR_FIRST:
-        return [ATTEMPTS[2]] + ATTEMPTS[:2]
+        return sorted(ATTEMPTS, key=lambda settings: settings[0] != "gear")
     return list(ATTEMPTS)
 
 

@@ -525,11 +525,11 @@ NaN, and every later retry, down to a step of 3e-20 s, began from NaN. With
 itl4 at 100 the deck stopped at the same point. This is why a stop repeats at
 the same time point, why ngspice names no cause or only the first free node
 (vref), why any change of the time grid moves it, and why pausing a run and
-resuming it ran it through. Nothing in the circuit is
-marginal there: in the saved waveforms of the same deck, v changes only when p1
-rises, and the loop comparator holds its decision through the reset. The ramp
-stops of earlier runs fell at the SAR comparator's clock edges, where the same
-kind of latch resets, but none of them was traced this way. The fault is in
+resuming it ran it through. Nothing in the circuit is marginal there: in the
+saved waveforms of the same deck, v changes only when p1 rises, and the loop
+comparator holds its decision through the reset. The ramp stops of earlier
+runs fell at the SAR comparator's clock edges, where the same kind of latch
+resets, but none of them was traced this way. The fault is in
 the simulator's retry, which the project does not change, so the benches keep
 their lists of settings. Because a deck stops at the same point in every run,
 the converter benches try gear first at tt, where trap stopped three of the
@@ -554,8 +554,8 @@ the modulator's charge transfer needs the tight step control and the converter
 deck keeps trtol 1. Gear as the first setting of five frames ran ff_cold into a
 stop at 20.5 us, so it is no cure for the stops either. The other four ran
 through in 1699 to 1801 s of CPU beside other runs, with run F's codes at tt
-and a fine result 2 LSB16 from trap's at ss_hot and ss_cold. On the 32 ramp decks of run
-F, every looser setting tried flipped at least one decision that lies within
+and a fine result 2 LSB16 from trap's at ss_hot and ss_cold. On the 32 ramp
+decks of run F, every looser setting tried flipped at least one decision that lies within
 a few mV of its threshold in a mismatch sample: xtrtol=7 (ff_cold samples 4
 and 5, 222 to 236 s against 379 to 393 s at ff_cold), trap with xtrtol=2 (tt
 samples 5 and 6, about 0.6 of the CPU), gear with xtrtol=2 (ff_cold sample 4)
