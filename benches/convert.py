@@ -35,11 +35,13 @@ EDGE_FRAMES = [(32.25, 0.45)]
 # ngspice settings: (method, print and largest step in ns, reltol), always at
 # reltol 1e-3. A run that stops with a timestep too small goes on to the next.
 # A deck stops at the same time point in every run, so each corner first tries
-# the method that ran all its frames through: gear at tt, where trap stopped
-# three frames of four, and at the crossed corner ff_hot_low, and trap at the
-# other corners, where gear stopped ff_cold.
-ATTEMPTS = [("trap", 25.0, 1e-3), ("trap", 20.0, 1e-3), ("gear", 25.0, 1e-3)]
-GEAR_FIRST = ("tt", "ff_hot_low")
+# the setting that ran all its frames through: gear at tt, where trap stopped
+# the edge frame, and at ff_cold, where trap stopped at every step limit tried
+# (15 to 30 ns); trap with a 15 ns step at ss_hot, where trap with 20 and 25 ns
+# stopped; gear at the crossed corner ff_hot_low; and trap at the other corners.
+ATTEMPTS = [("trap", 25.0, 1e-3), ("trap", 20.0, 1e-3), ("trap", 15.0, 1e-3), ("gear", 25.0, 1e-3)]
+FIRST = {"tt": ("gear", 25.0, 1e-3), "ff_cold": ("gear", 25.0, 1e-3), "ss_hot": ("trap", 15.0, 1e-3),
+         "ff_hot_low": ("gear", 25.0, 1e-3)}
 
 
 class ConvertError(Exception):
@@ -47,10 +49,9 @@ class ConvertError(Exception):
 
 
 def attempts(corner):
-    """ATTEMPTS in the order tried at a corner."""
-    if corner in GEAR_FIRST:
-        return sorted(ATTEMPTS, key=lambda settings: settings[0] != "gear")
-    return list(ATTEMPTS)
+    """ATTEMPTS in the order tried at a corner: its first setting, then the others in turn."""
+    first = FIRST.get(corner, ATTEMPTS[0])
+    return [first] + [settings for settings in ATTEMPTS if settings != first]
 
 
 def ideal_code(vin_mv, vref=1.0):

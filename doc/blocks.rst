@@ -64,6 +64,10 @@ input. In p2 halves 0 to 7 of each side go to ``vref`` when their bit
 At rest the even halves are high and the odd halves low. Halves 8 to 15 never
 move and sit at their rest levels in p2. Coarse step i (1 to the magnitude of
 k) moves one half, on the p side for odd i and on the n side for even i.
+Each side has one p2 switch to ``vref`` and one to ``vssa``, eight times the
+size of a half's own, and each of halves 0 to 7 reaches them through one
+device gated by its inverted bit. In p1 the halves on one rail are joined
+through it, all at the input they sample.
 
 =========  =======================  =======================
 k          odd step i               even step i

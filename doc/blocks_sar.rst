@@ -49,9 +49,14 @@ Drivers
 ``track`` passes two inverters to ``ts`` and a third to ``tsb``. ``bs`` follows
 ``tsb`` through four inverters of 1 um channel length, so the bottoms leave
 ``inp`` 1.4 ns after the top plates open at ff_cold and later at the slow
-corners. Every bottom switch is gated by ``bs``: a unit goes to ``vref`` on
-``up`` and not ``bs``, to ``vssa`` on ``dn`` and not ``bs``, and to ``vcm``
-otherwise. The half unit moves to ``vref`` on ``half`` and not ``bs``, so it
+corners. A unit goes to ``vref`` on ``up``, to ``vssa`` on ``dn``, and to
+``vcm`` on neither ``up`` nor ``dn`` nor ``bs``: an inverter, a buffer and a
+three-input NOR, 12 transistors a unit. Only the ``vcm`` switch is gated by
+``bs``, because the sequencer clears ``up`` and ``dn`` on the edge on which
+``track`` rises and raises them only while ``track`` is low, so ``up`` or
+``dn`` is never high while ``bs`` is. An earlier revision gated all three
+switches by ``bs`` (16 transistors a unit); in every state that the sequencer
+gives, the two drivers set the same switches. The half unit moves to ``vref`` on ``half`` and not ``bs``, so it
 moves with the other bottoms even when ``half`` rises on the same edge as
 ``track`` falls. The comparator clock is ``sen`` and not ``clk``.
 

@@ -562,6 +562,36 @@ samples 5 and 6, about 0.6 of the CPU), gear with xtrtol=2 (ff_cold sample 4)
 and trap alone (tt sample 6). The ramp therefore keeps gear at trtol 1, whose
 codes are the ones judged.
 
+**Fewer transistors a time point.** On power-up and 26 clocks of the
+convert_edge deck at tt on gear (CI run H's deck, ngspice 45, one thread),
+every clock took 440 to 495 accepted time points, in the search as in the
+modulator. In a modulator clock about 30 fall within 1 ns of each clock edge
+and 20 to 50 after each of p2e, p2, p1e and p1 (v falls with p1), so the count
+follows the edges a clock. Device loading took 87% of the CPU, about 7 us for
+each transistor and Newton iteration, and the same piece without the SAR core
+took 79881 iterations against 79244 and 0.60 of the CPU, so the CPU follows
+the transistors times the iterations. Two blocks did with fewer transistors
+and the same function:
+
+- Each SAR unit driver gated all three of its bottom switches by ``bs``
+  (16 transistors). The sequencer never raises ``up`` or ``dn`` while ``track``
+  is high, so only the ``vcm`` switch needs ``bs``; the driver is now an
+  inverter for ``refb``, a buffer for ``low`` and the NOR for ``cm``
+  (12 transistors, 32 fewer in the core). The drawn core was regenerated from
+  the same script: 15945 um2 against 16201 um2, clean in DRC and LVS.
+- Each of the 16 moving C11 halves had its own two p2 switches in series with
+  its level devices (8 transistors). Each side now has one p2 switch to vref
+  and one to vssa, eight times a half's, shared by its eight halves
+  (6 transistors a half and 4 shared, 28 fewer).
+
+The converter went from 678 to 618 transistors. Run side by side on the same
+piece, the old and new netlists took 363 s and 333 s of CPU (0.917), with
+15115 and 15123 accepted points and 79244 and 79412 iterations. Making the
+early phases fall straight from the clock edge (a NAND of the NOR output and
+the delayed phase in place of the first early-phase inverter), so that the
+clock edge and the early phase edge share their time points, gave 1.7% fewer
+accepted points and 1.5% more iterations, and was not kept.
+
 Model
 -----
 

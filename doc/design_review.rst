@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification, the locked limits and the plan. They worked concrete cases
 through it and reported the faults below, each with its failing case. A second
-reading of the plan added case S1, and cases D1 to D5 were found in the
+reading of the plan added case S1, and cases D1 to D6 were found in the
 built blocks and their testbenches. Cases L1 to L7 were found in the
 sequencer and its testbenches. Every fix is in the design, and no limit was
 eased. The last column names the test or run that covers the case. A row that
@@ -193,6 +193,16 @@ Findings
        the gate only in p2.
      - loop_comparator moves ``en`` while the clock is high (row loop_gate,
        every corner); codes_edge at every corner
+   * - D6
+     - The SAR unit drivers gate only the ``vcm`` switch by ``bs``. An
+       ``up`` or ``dn`` that is high while the array tracks would join vref
+       or vssa to the input through a unit's bottom switches.
+     - serious
+     - None in the driver: the sequencer clears ``up`` and ``dn`` on the edge
+       on which ``track`` rises and sets them only in clocks 2 to 10, while
+       ``track`` is low; reset clears them with ``track`` high.
+     - seq_bench (array control at every clock edge: no ``up`` or ``dn`` while
+       ``track`` is high); seq_reset
    * - L1
      - seq_bench passed with ``FINE_GAIN`` 0.5% high (about 2 LSB12 at a
        100 mV residue) and with the rounding term removed. Its residues

@@ -10,15 +10,11 @@ OUTPUT = "build/layout/sar_core.gds"
 
 UNIT = {
     "xm1": ("pmos", "refb up vdda", 0.6, 0.13, 1),
-    "xm2": ("pmos", "refb bsb vdda", 0.6, 0.13, 1),
-    "xm3": ("nmos", "refb up n1", 0.6, 0.13, 1),
-    "xm4": ("nmos", "n1 bsb vssa", 0.6, 0.13, 1),
+    "xm3": ("nmos", "refb up vssa", 0.3, 0.13, 1),
     "xm5": ("nmos", "dnb dn vssa", 0.3, 0.13, 1),
     "xm6": ("pmos", "dnb dn vdda", 0.6, 0.13, 1),
-    "xm7": ("pmos", "n2 dnb vdda", 1.2, 0.13, 1),
-    "xm8": ("pmos", "low bs n2", 1.2, 0.13, 1),
+    "xm7": ("pmos", "low dnb vdda", 0.6, 0.13, 1),
     "xm9": ("nmos", "low dnb vssa", 0.3, 0.13, 1),
-    "xm10": ("nmos", "low bs vssa", 0.3, 0.13, 1),
     "xm11": ("pmos", "n3 bs vdda", 1.8, 0.13, 1),
     "xm12": ("pmos", "n4 up n3", 1.8, 0.13, 1),
     "xm13": ("pmos", "cm dn n4", 1.8, 0.13, 1),

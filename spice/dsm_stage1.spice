@@ -21,23 +21,28 @@ xmvp0 vb v vdda vdda sg13_lv_pmos w=1u l=0.13u
 xmvn1 vi vb vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 xmvp1 vi vb vdda vdda sg13_lv_pmos w=1u l=0.13u
 
-* C11 halves 0 to 7 take the coarse levels
-xhp0 inp topp lvlp0 sp1 sp1b p2 p2b vref vdda vssa dsm_half
-xhp1 inp topp lvlp1 sp1 sp1b p2 p2b vref vdda vssa dsm_half
-xhp2 inp topp lvlp2 sp1 sp1b p2 p2b vref vdda vssa dsm_half
-xhp3 inp topp lvlp3 sp1 sp1b p2 p2b vref vdda vssa dsm_half
-xhp4 inp topp lvlp4 sp1 sp1b p2 p2b vref vdda vssa dsm_half
-xhp5 inp topp lvlp5 sp1 sp1b p2 p2b vref vdda vssa dsm_half
-xhp6 inp topp lvlp6 sp1 sp1b p2 p2b vref vdda vssa dsm_half
-xhp7 inp topp lvlp7 sp1 sp1b p2 p2b vref vdda vssa dsm_half
-xhn0 inn topn lvln0 sp1 sp1b p2 p2b vref vdda vssa dsm_half
-xhn1 inn topn lvln1 sp1 sp1b p2 p2b vref vdda vssa dsm_half
-xhn2 inn topn lvln2 sp1 sp1b p2 p2b vref vdda vssa dsm_half
-xhn3 inn topn lvln3 sp1 sp1b p2 p2b vref vdda vssa dsm_half
-xhn4 inn topn lvln4 sp1 sp1b p2 p2b vref vdda vssa dsm_half
-xhn5 inn topn lvln5 sp1 sp1b p2 p2b vref vdda vssa dsm_half
-xhn6 inn topn lvln6 sp1 sp1b p2 p2b vref vdda vssa dsm_half
-xhn7 inn topn lvln7 sp1 sp1b p2 p2b vref vdda vssa dsm_half
+* C11 halves 0 to 7 take the coarse levels through one p2 switch to each rail a side
+* 8x the unit switch, so that eight halves settle as through their own
+xmrefp mrefp p2b vref vref sg13_lv_pmos w=8u l=0.13u
+xmgndp mgndp p2 vssa vssa sg13_lv_nmos w=4u l=0.13u
+xmrefn mrefn p2b vref vref sg13_lv_pmos w=8u l=0.13u
+xmgndn mgndn p2 vssa vssa sg13_lv_nmos w=4u l=0.13u
+xhp0 inp topp lvlp0 sp1 sp1b mrefp mgndp vref vdda vssa dsm_half
+xhp1 inp topp lvlp1 sp1 sp1b mrefp mgndp vref vdda vssa dsm_half
+xhp2 inp topp lvlp2 sp1 sp1b mrefp mgndp vref vdda vssa dsm_half
+xhp3 inp topp lvlp3 sp1 sp1b mrefp mgndp vref vdda vssa dsm_half
+xhp4 inp topp lvlp4 sp1 sp1b mrefp mgndp vref vdda vssa dsm_half
+xhp5 inp topp lvlp5 sp1 sp1b mrefp mgndp vref vdda vssa dsm_half
+xhp6 inp topp lvlp6 sp1 sp1b mrefp mgndp vref vdda vssa dsm_half
+xhp7 inp topp lvlp7 sp1 sp1b mrefp mgndp vref vdda vssa dsm_half
+xhn0 inn topn lvln0 sp1 sp1b mrefn mgndn vref vdda vssa dsm_half
+xhn1 inn topn lvln1 sp1 sp1b mrefn mgndn vref vdda vssa dsm_half
+xhn2 inn topn lvln2 sp1 sp1b mrefn mgndn vref vdda vssa dsm_half
+xhn3 inn topn lvln3 sp1 sp1b mrefn mgndn vref vdda vssa dsm_half
+xhn4 inn topn lvln4 sp1 sp1b mrefn mgndn vref vdda vssa dsm_half
+xhn5 inn topn lvln5 sp1 sp1b mrefn mgndn vref vdda vssa dsm_half
+xhn6 inn topn lvln6 sp1 sp1b mrefn mgndn vref vdda vssa dsm_half
+xhn7 inn topn lvln7 sp1 sp1b mrefn mgndn vref vdda vssa dsm_half
 
 * C11 halves 8 to 15 never move, so each rest level shares one switch
 xmhpn bhp sp1 inp vssa sg13_lv_nmos w=2u l=0.13u
@@ -103,15 +108,14 @@ cwop outp vssa 30f
 cwon outn vssa 30f
 .ends dsm_stage1
 
-* one C11 half: samples ain in sp1, driven to its level from vref in p2
-.subckt dsm_half ain top lvl sp1 sp1b p2 p2b vref vdda vssa
+* one C11 half: samples ain in sp1, and in p2 takes its level from the side's switched rails
+* mref and mgnd; in p1 the halves on one rail are tied, all at ain
+.subckt dsm_half ain top lvl sp1 sp1b mref mgnd vref vdda vssa
 xmln lvlb lvl vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xmlp lvlb lvl vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 xmsn bot sp1 ain vssa sg13_lv_nmos w=0.5u l=0.13u
 xmsp bot sp1b ain vdda sg13_lv_pmos w=1u l=0.13u
-xmdp0 md p2b vref vref sg13_lv_pmos w=1u l=0.13u
-xmdp1 bot lvlb md vref sg13_lv_pmos w=1u l=0.13u
-xmdn1 bot lvlb mn vssa sg13_lv_nmos w=0.5u l=0.13u
-xmdn0 mn p2 vssa vssa sg13_lv_nmos w=0.5u l=0.13u
+xmdp bot lvlb mref vref sg13_lv_pmos w=1u l=0.13u
+xmdn bot lvlb mgnd vssa sg13_lv_nmos w=0.5u l=0.13u
 xc top bot cap_cmim w=5.77u l=5.77u
 .ends dsm_half

@@ -1,21 +1,18 @@
 * sar_core: coarse sar array, comparator and switch drivers
 
 * bottom switch drivers of one unit
-.subckt sar_core_unit up dn bs bsb refb low cm vdda vssa
+* the sequencer holds up and dn low while the array tracks, so only the vcm switch needs bs
+.subckt sar_core_unit up dn bs refb low cm vdda vssa
 
-* vref switch: up and not bs
+* vref switch: up
 xm1 refb up vdda vdda sg13_lv_pmos w=0.6u l=0.13u
-xm2 refb bsb vdda vdda sg13_lv_pmos w=0.6u l=0.13u
-xm3 refb up n1 vssa sg13_lv_nmos w=0.6u l=0.13u
-xm4 n1 bsb vssa vssa sg13_lv_nmos w=0.6u l=0.13u
+xm3 refb up vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 
-* vssa switch: dn and not bs
+* vssa switch: dn, buffered on vdda
 xm5 dnb dn vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xm6 dnb dn vdda vdda sg13_lv_pmos w=0.6u l=0.13u
-xm7 n2 dnb vdda vdda sg13_lv_pmos w=1.2u l=0.13u
-xm8 low bs n2 vdda sg13_lv_pmos w=1.2u l=0.13u
+xm7 low dnb vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 xm9 low dnb vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-xm10 low bs vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 
 * vcm switch: neither up nor dn nor bs
 xm11 n3 bs vdda vdda sg13_lv_pmos w=1.8u l=0.13u
@@ -69,14 +66,14 @@ xmc5 ckc clk vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 xmc6 ckc senb vssa vssa sg13_lv_nmos w=0.3u l=0.13u
 
 * unit drivers
-xd0 up0 dn0 bs bsb refb0 low0 cm0 vdda vssa sar_core_unit
-xd1 up1 dn1 bs bsb refb1 low1 cm1 vdda vssa sar_core_unit
-xd2 up2 dn2 bs bsb refb2 low2 cm2 vdda vssa sar_core_unit
-xd3 up3 dn3 bs bsb refb3 low3 cm3 vdda vssa sar_core_unit
-xd4 up4 dn4 bs bsb refb4 low4 cm4 vdda vssa sar_core_unit
-xd5 up5 dn5 bs bsb refb5 low5 cm5 vdda vssa sar_core_unit
-xd6 up6 dn6 bs bsb refb6 low6 cm6 vdda vssa sar_core_unit
-xd7 up7 dn7 bs bsb refb7 low7 cm7 vdda vssa sar_core_unit
+xd0 up0 dn0 bs refb0 low0 cm0 vdda vssa sar_core_unit
+xd1 up1 dn1 bs refb1 low1 cm1 vdda vssa sar_core_unit
+xd2 up2 dn2 bs refb2 low2 cm2 vdda vssa sar_core_unit
+xd3 up3 dn3 bs refb3 low3 cm3 vdda vssa sar_core_unit
+xd4 up4 dn4 bs refb4 low4 cm4 vdda vssa sar_core_unit
+xd5 up5 dn5 bs refb5 low5 cm5 vdda vssa sar_core_unit
+xd6 up6 dn6 bs refb6 low6 cm6 vdda vssa sar_core_unit
+xd7 up7 dn7 bs refb7 low7 cm7 vdda vssa sar_core_unit
 
 * array and comparator
 xdac inp inn vref vcm vx vr ts tsb bs bsb h hb

@@ -98,11 +98,16 @@ def test_every_attempt_keeps_reltol_1e3_or_tighter(tmp_path):
 
 
 def test_first_attempt_follows_the_corner():
-    assert convert.attempts("ss_hot") == convert.ATTEMPTS
-    assert convert.attempts("ss_hot")[0] == ("trap", 25.0, 1e-3)
+    assert convert.attempts("ss_cold") == convert.ATTEMPTS
+    assert convert.attempts("ss_cold")[0] == ("trap", 25.0, 1e-3)
     assert convert.attempts("tt")[0] == ("gear", 25.0, 1e-3)
-    assert sorted(convert.attempts("tt")) == sorted(convert.ATTEMPTS)
+    assert convert.attempts("ff_cold")[0] == ("gear", 25.0, 1e-3)
+    assert convert.attempts("ss_hot")[0] == ("trap", 15.0, 1e-3)
+    assert convert.attempts("ff_hot_low")[0] == ("gear", 25.0, 1e-3)
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot_low", "nocorner"):
+        assert sorted(convert.attempts(corner)) == sorted(convert.ATTEMPTS)
     assert len(set(convert.ATTEMPTS)) == len(convert.ATTEMPTS)
+    assert set(convert.FIRST.values()) <= set(convert.ATTEMPTS)
 
 
 def test_levels_listed_by_signoff_are_not_included_again(tmp_path):
