@@ -150,8 +150,8 @@ put back to back, the extracted core gave a residue of 42.3 mV and 40.3 mV at
 tt, mismatch samples 1 and 2, in 676 s and 653 s of CPU, where the schematic
 without its former wire loads gave 40.3 mV and 38.3 mV in 465 s and 463 s. The
 core
-measures 133.4 um x 121.4 um (16201 um2) and carries 2023 fF of wiring
-capacitance. The kit's KLayout deck finds no error, LVS matches the schematic,
+measures 133.4 um x 119.5 um (15945 um2) and carries 1844 fF of wiring
+capacitance (CI run I). The kit's KLayout deck finds no error, LVS matches the schematic,
 and the planted fault (the bottom plate of unit 1 wired to the switch of unit
 0) is reported by LVS.
 

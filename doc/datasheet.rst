@@ -96,11 +96,7 @@ is signoff's verdict in that run.
 
 .. include:: datasheet_table.rst
 
-In that run cm_start stopped at ss_cold during the supply ramp, so signoff
-recorded no cm_start figure at all. The bench was then run with ngspice's
-default trtol (``signoff sim`` of commit 8e451c2) and gave 7.9, 7.4, 5.9 and
-9.1 mV at tt, ss_hot, ss_cold and ff_cold, against the limit of 25 mV. The
-model rows take their block figures from schematic simulations made in the
+The model rows take their block figures from schematic simulations made in the
 same bench run. The ramp simulates the drawn core's extraction, with refgen
 from its schematic.
 
@@ -108,7 +104,7 @@ Area and power
 --------------
 
 The drawn coarse core (unit array, replica, switches, drivers and StrongARM
-comparator) is 16201 um2, from its layout's bounding box. The rest of the
+comparator) is 15945 um2, from its layout's bounding box. The rest of the
 analog macro is not drawn. The routed sequencer occupies a 230 um square die
 in the stock flow, with 1131 cells after the flow's synthesis (16423 um2 of
 cells). The analog supply power at typical is 76.7 uW, and the reference
@@ -121,22 +117,22 @@ Plots
 
    Spectrum of the model's calibrated code at the corner with the lowest SNR
    (ss_hot), -3 dBFS sine at 99.2 Hz, 2048 codes, coherent record without a
-   window. Model, CI run E.
+   window. Model, CI run I.
 
 .. figure:: plots/model_inl.png
 
    INL of the model before and after the unit-weight calibration, in the mismatch
-   sample with the largest calibrated INL (tt sample 7). Model, CI run E.
+   sample with the largest calibrated INL (tt sample 7). Model, CI run I.
 
 .. figure:: plots/ota1_ac.png
 
    ota1 open-loop gain and phase with 400 fF on each output, tt, at vcmi.
-   Schematic, CI run E.
+   Schematic, CI run I.
 
 .. figure:: plots/sar_residue.png
 
    Coarse residue over the 32-step ramp, all 32 runs (four corners, eight
-   mismatch samples each). Extracted core, CI run E.
+   mismatch samples each). Extracted core, CI run I.
 
 .. figure:: sar_core_layout.png
 

@@ -451,8 +451,8 @@ at. Three attempts did not close it: a 2 ns step limit (500 points a clock),
 trap integration at reltol 1e-3 (kept, about 10% faster than gear), and chgtol
 of 1e-12 or 1e-13 (fast, but the SAR read k = -8 at -387.1 mV and runs stopped
 with a timestep too small). trtol, itl4 and device bypass made no difference.
-The miss stands in ``signoff/pending`` as ``deck_time``; the benches convert
-one frame each.
+The miss stood in ``signoff/pending`` as ``deck_time`` until CI run I (Fewer
+transistors a time point); the benches convert one frame each.
 
 **Where the frame's time goes.** On power-up and 40 clocks of the convert deck
 at tt and 21.3 mV (ngspice 45, one thread, trap at reltol 1e-3) there were
@@ -532,10 +532,12 @@ runs fell at the SAR comparator's clock edges, where the same kind of latch
 resets, but none of them was traced this way. The fault is in
 the simulator's retry, which the project does not change, so the benches keep
 their lists of settings. Because a deck stops at the same point in every run,
-the converter benches try gear first at tt, where trap stopped three of the
+the converter benches tried gear first at tt, where trap stopped three of the
 four frames in runs E and F and gear ran all four through, and trap first at
 the other corners, where gear stopped ff_cold. The crossed corner ff_hot_low,
-outside CI, also takes gear first (Crossed corners).
+outside CI, also took gear first (Crossed corners). Any change of the netlist
+moves the stops, so the first setting of each corner is taken again from whole
+frames whenever the converter changes (Fewer transistors a time point).
 
 **SAR decisions under a loose step control.** xtrtol=7 had flipped a SAR
 decision 33 mV from its threshold on an earlier revision. On power-up and 12
@@ -591,6 +593,36 @@ early phases fall straight from the clock edge (a NAND of the NOR output and
 the delayed phase in place of the first early-phase inverter), so that the
 clock edge and the early phase edge share their time points, gave 1.7% fewer
 accepted points and 1.5% more iterations, and was not kept.
+
+The seven frames of CI run H's decks, run again on the new netlists (ngspice 45,
+one thread, up to ten runs on the eight cores), gave run H's k, fine result
+and code at every input and corner. Gear at tt took 1770 to 1832 s (run H 1877
+to 1886 s) and trap at ss_cold 1411 s (1508 s). The new decks stop at other
+points. Trap stopped the tt edge frame at 15.758 us, ss_hot at 16.775 us
+(25 ns step) and 42.526 us (20 ns), and ff_cold at 53.255, 55.755, 54.255 and
+42.255 us with steps of 25, 20, 30 and 15 ns, each 5 ns after a falling clock
+edge, where p1 falls at ff_cold. Gear ran ff_cold through in 1958 s (run H's
+trap 1649 s) and ss_hot in 1760 s, and trap ran ss_hot through with a 15 ns
+step in 1472 s and with 30 ns in 1505 s. The converter bench therefore takes
+its first setting per corner: gear at tt and ff_cold, trap with a 15 ns step at
+ss_hot, trap at 25 ns at ss_cold, and gear at the crossed corner ff_hot_low,
+which was not run again on the new netlists. The ramp on the new core's
+extraction (tt sample 1, the first 40 us) took 98 s against 104 s for the old
+core, with 9937 and 9917 accepted points, and the whole tt sample 1 gave run
+H's 32 decisions in 344 s beside nine other runs.
+
+CI run I (the ``.ci/run`` of commit 425c5d9, clean clone, empty HOME, 8 cores,
+nothing beside it) ran every frame and every ramp run on its first setting,
+with run H's codes in all seven frames. A frame took 1125 to 1157 s at tt and
+886 to 1210 s at the other corners, a ramp run 193 to 239 s (225 to 239 s at
+tt), and the whole run 37.7 min and 265 min of CPU, within the 1200 s, 1500 s,
+250 s and 45 min aimed at. Most of that drop from run H is the machine's:
+benches that did not change took 0.52 to 0.77 of their run-H CPU (model_snr
+31 to 35 s against 45 to 67 s, seq_flow 213 s against 277 s), and the tt
+frames took 0.60. The figures hold for the machine as it ran in run I. On the
+machine as it ran in run H, the side-by-side piece above puts a frame at the
+same setting at about 0.92 of run H's CPU (an estimate; it was not run), and
+ff_cold, now on gear, at about 1.1 of it.
 
 Model
 -----

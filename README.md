@@ -23,37 +23,31 @@ clocks. A SystemVerilog sequencer runs the frame and decimates the bitstream.
 
 ## Results
 
-Every figure below is from CI run E, the `.ci/run` of commit 80e182a on a
-clean clone with an empty HOME on an 8-core machine, with other simulations
-beside it. CI run F is the `.ci/run` of commit 8e451c2, which besides
-documents and the plot script changed only cm_start's trtol. Where run F had
-finished a bench when this was written (unit tests, the sequencer checks, the
-core's sign-off, all 32 ramp runs, the amplifier benches, cm_start at every
-corner, the model benches and the flow), its figures equal run E's, and the frames
-gave run E's codes too. Run F ended with SIGNOFF PASS on both configurations
-(22 of 22 rows) in 104.5 min and 562 min of CPU. CI run G, the `.ci/run` of
-commit b8033fb on a clean clone with an empty HOME on the same machine with
-nothing beside it, ran the tt frames on gear first and ended with SIGNOFF PASS
-on both configurations (22 of 22 rows, every planted fault caught) in 62.9 min
-and 451 min of CPU. Its figures equal run E's, except the power at tt, which
-the gear runs give as 76.69 to 76.73 uW (vref 10.90 to 11.04 uW). The level column says whether a figure
-comes from the schematic (the kit's transistors and capacitors with estimated
-wire loads), from the drawn core's extraction or from the model. Each figure
-is the worst over the corners named. doc/datasheet.rst gives every row with its least, typical and
-greatest value, and its plots.
+Every figure below is from CI run I, the `.ci/run` of commit 425c5d9 on a
+clean clone with an empty HOME on an 8-core machine with nothing else beside
+it. It ended with SIGNOFF PASS on both configurations (22 of 22 rows, every
+planted fault caught) in 37.7 min and 265 min of CPU. The seven frames gave
+the same k, fine result and code as CI run H, the `.ci/run` of the previous
+circuit (commit 3f8de8e); the ramp's mismatch samples differ from run H's,
+because ngspice draws mismatch in the order of the instances and the core
+has fewer of them now. The level column says whether a figure comes from the
+schematic (the kit's transistors and capacitors with estimated wire loads),
+from the drawn core's extraction or from the model. Each figure is the worst
+over the corners named. doc/datasheet.rst gives every row with its least,
+typical and greatest value, and its plots.
 
 | row | limit | figure | where | level |
 |---|---|---|---|---|
-| coarse_residue | at most 125 mV | 50.4 mV (tt sample 5); 32.3 to 50.4 mV over all 32 runs, each on its first ngspice setting | 32-step ramp, 8 mismatch samples at each of tt, ss_hot, ss_cold, ff_cold | extracted core |
+| coarse_residue | at most 125 mV | 46.4 mV (tt sample 6, ss_hot sample 6); 30.2 to 46.4 mV over all 32 runs, each on its first ngspice setting | 32-step ramp, 8 mismatch samples at each of tt, ss_hot, ss_cold, ff_cold | extracted core |
 | ota1_gain | at least 60 dB | 61.7 dB | ss_hot, worst of three input common modes and +-215 mV of output | schematic |
 | ota1_ugbw | at least 25 MHz | 32.3 MHz | ss_hot | schematic |
 | ota1_pm | at least 60 deg | 67.0 deg | ff_cold | schematic |
 | ota1_offset | within +-6 mV | -3.73 mV (mean - 3 sigma), 30 samples | tt | schematic |
 | ota2_pm | at least 60 deg | 81.2 deg | ff_cold | schematic |
-| cm_start | at most 25 mV | 9.1 mV (ff_cold); 7.9, 7.4 and 5.9 mV at tt, ss_hot and ss_cold | 16 clocks after power-up; run F, because run E's ss_cold run stopped (below) | schematic |
+| cm_start | at most 25 mV | 9.1 mV (ff_cold); 7.9, 7.1 and 6.0 mV at tt, ss_hot and ss_cold | 16 clocks after power-up | schematic |
 | codes_dc | within +-4 LSB12 | +0.062 LSB12 at -387.1 mV; +0.005 at 21.3 mV, -0.024 at 446.6 mV | tt | schematic |
 | codes_edge | within +-4 LSB12 | -0.096 LSB12 at tt and ff_cold; +0.091 at ss_hot and ss_cold | 32.25 mV at 0.45 V common mode, k = 1 | schematic |
-| power | at most 300 uW | 76.76 uW (vref adds 10.9 to 11.1 uW) | tt, each DC input | schematic |
+| power | at most 300 uW | 76.73 uW (vref adds 10.9 to 11.1 uW) | tt, each DC input | schematic |
 | snr | at least 74 dB | 78.6 dB (ss_hot); 79.3 to 80.3 dB at the other corners | -3 dBFS sine at 99.2 Hz, 2048 codes, calibrated | model |
 | inl | at most 2 LSB13 | 1.68 LSB13 (sample 7); 0.45 to 0.72 in the other seven samples | 8 mismatch samples at tt, calibrated | model |
 | model_agrees_dc | within +-3 LSB12 | -0.312 LSB12 at -387.1 mV; 0 and +0.188 at the other inputs | tt | model against schematic |
@@ -67,8 +61,8 @@ greatest value, and its plots.
 
 The drawn coarse core (signoff/sar_core.toml, kind analog) is clean in the
 kit's KLayout DRC and matches in LVS. Its extracted netlist gives an end-level
-error of -2.01 mV at tt, -2.56 mV at ss_cold and -1.60 mV at ff_cold (the row
-end_level, within +-4 mV), and its area is 16201 um2 (133.4 um x 121.4 um, the
+error of -2.16 mV at tt, -2.69 mV at ss_cold and -1.85 mV at ff_cold (the row
+end_level, within +-4 mV), and its area is 15945 um2 (133.4 um x 119.5 um, the
 stretch row core_area). The ramp simulates the core's extraction, so
 coarse_residue is judged on the drawn core; signoff's status line names the
 schematic, because the ramp also takes refgen from its schematic.
@@ -81,54 +75,50 @@ mode; convert_edge converts at the low end of the input common-mode range for
 the same reason. The model takes its block figures from simulations of the
 blocks made in the same bench run at that corner (doc/block_parameters.rst).
 
-The four planted faults were caught in run E: ota1's tail mirror at ratio 1
+The four planted faults were caught in run I: ota1's tail mirror at ratio 1
 by ota1_ugbw, Ci1 drawn at half its area by the model's snr row, a search that
 reads k one step low by seq_bench, and a unit's bottom plate on its
 neighbour's switch by LVS.
 
-Run E failed on one item: cm_start at ss_cold stopped with a timestep too small
-during the supply ramp, because the bench ran with trtol 10. It now keeps the
-default trtol and met the row at every corner in run F.
-
-Listed in `signoff/pending`, which CI prints: the converter deck's CPU time and
-CI's wall time, both against the targets below. The frames that stop do so
-because ngspice, after a Newton failure, restarts its OSDI devices from the
-failed iterate, which can grow until the PSP model returns NaN
-(doc/design_notes.rst, What the stops are). Every ramp run of runs E and F
-ran on its first ngspice setting, so coarse_residue no longer has a pending
-row; the testbench still tries five settings, because ngspice has stopped ramp
-runs on a NaN in its Newton solution before (doc/design_notes.rst, Coarse
-stage).
+`signoff/pending`, which CI prints, is empty. Some converter and ramp decks
+stop with a timestep too small, because ngspice, after a Newton failure,
+restarts its OSDI devices from the failed iterate, which can grow until the
+PSP model returns NaN (doc/design_notes.rst, What the stops are). A deck stops
+at the same point in every run, so the converter bench takes the first
+setting of each corner from whole frames of the current netlist, and both
+benches keep a list of further settings; in run I every frame and every ramp
+run ran on its first setting.
 
 ### CPU time
 
 `cpu_s`, printed by the command benches, is the CPU time of their ngspice,
-Icarus and OpenROAD runs. The figures are from CI run G, with nothing else on
+Icarus and OpenROAD runs. The figures are from CI run I, with nothing else on
 the machine.
 
 | bench | runs | CPU a run |
 |---|---|---|
-| sar_ramp (extracted core) | 32 | 317 to 469 s, each on its first setting |
-| convert | 3 | 2044 to 2085 s, gear, each on its first setting |
-| convert_edge | 4 | 1602 to 1776 s on trap (ss_hot, ss_cold, ff_cold), 2046 s on gear (tt), each on its first setting |
-| model_snr, model_inl, model_trim | 4, 8, 4 | 35 to 63 s, the block simulations included |
-| seq_flow | 1 | 327 s |
+| sar_ramp (extracted core) | 32 | 193 to 239 s (225 to 239 s at tt), each on its first setting |
+| convert | 3 | 1142 to 1157 s, gear, each on its first setting |
+| convert_edge | 4 | 1125 s (tt, gear), 1210 s (ff_cold, gear), 917 s (ss_hot, trap with a 15 ns step), 886 s (ss_cold, trap), each on its first setting |
+| model_snr, model_inl, model_trim | 4, 8, 4 | 25 to 42 s, the block simulations included |
+| seq_flow | 1 | 213 s |
 | ota1_ac, ota2_ac, cm_start, loop_comparator | 4 each | under a minute each |
 
-`.ci/run` took 62.9 min of wall time (ci_wall_s 3775) and 451 min of CPU
-(ci_cpu_s 27072) in run G, against the 45 min aimed at. In run F it took
-104.5 min, because three tt frames stopped and ran again (2526 to 4012 s over
-two or three settings). The stops are deterministic for a deck, and gear ran
-all four tt frames through, so the converter benches now try gear first at tt
-(doc/design_notes.rst, What the stops are). A frame takes 1602 to 2085 s of
-CPU, against 1200 s at tt and 1500 s at the other corners. One ramp run takes
-317 to 469 s against 250 s, and the 32 runs come first and fill the machine
-for about 25 minutes. The ramp's back-to-back conversions saved 17% of a run
-with the same codes at tt only, the one corner compared. A looser step
-control (xtrtol 2 or 7, or trap in the ramp) took 0.55 to 0.9 of the CPU, but
-changed the frames' fine results or flipped a ramp decision near its threshold
+`.ci/run` took 37.7 min of wall time (ci_wall_s 2263) and 265 min of CPU
+(ci_cpu_s 15900) in run I, within the 45 min aimed at. A frame took 1125 to
+1157 s at tt and at most 1210 s elsewhere (aims 1200 s and 1500 s), and a ramp
+run 225 to 239 s at tt (aim 250 s). Most of the drop from run H (58.9 min,
+frames 1508 to 1886 s, ramp runs 300 to 428 s) came from the machine: benches
+that did not change took 0.52 to 0.77 of their run-H CPU in run I (model_snr
+31 to 35 s against 45 to 67 s, seq_flow 213 s against 277 s). The circuit's
+own share, measured side by side on one machine, is 0.92 of a frame's CPU at
+the same setting, from 60 fewer transistors (doc/design_notes.rst, Fewer
+transistors a time point). Frames at tt and ff_cold run on gear, which costs
+about 1.2 times trap, because trap stops there. A looser step control (xtrtol
+2 or 7, or trap in the ramp) took 0.55 to 0.9 of the CPU, but changed the
+frames' fine results or flipped a ramp decision near its threshold
 (doc/design_notes.rst, Step control on the frames and the ramp), so none was
-kept. These misses stand in `signoff/pending`.
+kept.
 
 ## Using it
 
@@ -142,7 +132,7 @@ SG13G2 PDK under `PDK_ROOT`.
 | command | what it does |
 |---|---|
 | `make convert` | one conversion of 21.3 mV on the model with nominal figures, printing the code (`VIN_MV=` to change it) |
-| `make convert LEVEL=transistor` | the same conversion on transistors at typical through `signoff sim`, printing the frame clock while it runs (about 40 min) |
+| `make convert LEVEL=transistor` | the same conversion on transistors at typical through `signoff sim`, printing the frame clock while it runs (about 20 to 35 min) |
 | `make model-lint` | Verilator's lint of the model, alone and with the sequencer |
 | `make test` | unit tests, the sequencer benches, `signoff run` on signoff/sar_core.toml and signoff/rakezoom.toml, then the pending list |
 | `make sim BENCH=ota1_ac CORNER=ss_cold` | one bench at one corner |
