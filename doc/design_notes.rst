@@ -403,6 +403,21 @@ at 23.017 us under trap and ran through under gear: k = 1, fine -1470, code
 11.94 uW), in 1604 s of CPU. The bench therefore tries gear first at
 ff_hot_low too.
 
+With the leaner unit drivers and the shared p2 switches (Fewer transistors a
+time point) the ramp and the frame ran again at ff_hot_low (``signoff sim`` of
+commit 2276271, the other blocks being unchanged). The frame ran through on
+gear, its first setting: k = 1, fine -1474, code 2118 against 2114 (+0.279
+LSB12), 71.26 uW (vref 11.95 uW), 1083 s of CPU. The ramp, on the new core's
+extraction, gave 38.3 mV in mismatch sample 1 and 62.5 mV in sample 2 (208
+and 211 s), within the 125 mV of coarse_residue and the 100 mV aimed at.
+Sample 2 reads k one step high at seven inputs of the ramp, most of them in
+its lower half (-500 mV gives k = -7), as if its thresholds sat 10 to more than
+31 mV low there, where sample 1 gave 38.3 mV and the 32 runs at the locked
+corners in CI run I at most 46.4 mV. The new core's mismatch samples
+are not those of the old one, because ngspice draws in the order of the
+instances, so the two cores were not compared on one sample, and the cause
+of sample 2's shift was not traced.
+
 Sequencer
 ---------
 

@@ -59,6 +59,11 @@ typical and greatest value, and its plots.
 | snr_stretch | at least 80 dB | 78.6 dB at ss_hot, missed; 80.25 dB at ss_cold | | model |
 | offset_trimmed | within +-1 mV | -0.037 mV | every corner | model |
 
+snr_stretch, a stretch row that does not bind, is missed at ss_hot by 1.4 dB.
+The noise at 125 C sets it (the sampled kT/C of the input, level and feedback
+capacitors and ota1's noise, doc/model.rst), and the design was not changed
+for it.
+
 The drawn coarse core (signoff/sar_core.toml, kind analog) is clean in the
 kit's KLayout DRC and matches in LVS. Its extracted netlist gives an end-level
 error of -2.16 mV at tt, -2.69 mV at ss_cold and -1.85 mV at ff_cold (the row
