@@ -639,6 +639,18 @@ machine as it ran in run H, the side-by-side piece above puts a frame at the
 same setting at about 0.92 of run H's CPU (an estimate; it was not run), and
 ff_cold, now on gear, at about 1.1 of it.
 
+CI run J (the ``.ci/run`` of commit 7941d33, which changed only documents after
+run I) gave the same figures and codes in 38.1 min and 270 min of CPU, every
+run on its first setting, with frames of 1189 to 1211 s at tt, 942 to 1267 s
+at the other corners, and ramp runs of 193 to 222 s. The tt frame at
+-387.1 mV took 1211 s, 1% over the 1200 s aimed at. Trap, about 0.8 of gear's
+CPU, was tried again on run J's four tt decks: with a 15 ns step the frames
+at -387.1, 21.3 and 446.6 mV stopped at 26.757, 13.758 and 11.758 us, and with
+30 ns the edge frame and the 21.3 and 446.6 mV frames stopped at 31.758,
+13.758 and 17.758 us, each 7.6 ns after a falling clock edge, where p1 falls
+at tt (the other two runs were ended at clock 73 and 77 once the rest had
+stopped). So tt stays on gear, and its frame sits at the aim.
+
 Model
 -----
 

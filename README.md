@@ -26,7 +26,9 @@ clocks. A SystemVerilog sequencer runs the frame and decimates the bitstream.
 Every figure below is from CI run I, the `.ci/run` of commit 425c5d9 on a
 clean clone with an empty HOME on an 8-core machine with nothing else beside
 it. It ended with SIGNOFF PASS on both configurations (22 of 22 rows, every
-planted fault caught) in 37.7 min and 265 min of CPU. The seven frames gave
+planted fault caught) in 37.7 min and 265 min of CPU. CI run J, the `.ci/run`
+of commit 7941d33 (documents only after run I), gave the same figures and codes
+in 38.1 min and 270 min of CPU. The seven frames gave
 the same k, fine result and code as CI run H, the `.ci/run` of the previous
 circuit (commit 3f8de8e); the ramp's mismatch samples differ from run H's,
 because ngspice draws mismatch in the order of the instances and the core
@@ -85,14 +87,15 @@ by ota1_ugbw, Ci1 drawn at half its area by the model's snr row, a search that
 reads k one step low by seq_bench, and a unit's bottom plate on its
 neighbour's switch by LVS.
 
-`signoff/pending`, which CI prints, is empty. Some converter and ramp decks
-stop with a timestep too small, because ngspice, after a Newton failure,
+`signoff/pending`, which CI prints, holds one row: the frame's CPU at tt,
+1189 to 1211 s in run J against the 1200 s aimed at (below). Some converter
+and ramp decks stop with a timestep too small, because ngspice, after a Newton failure,
 restarts its OSDI devices from the failed iterate, which can grow until the
 PSP model returns NaN (doc/design_notes.rst, What the stops are). A deck stops
 at the same point in every run, so the converter bench takes the first
 setting of each corner from whole frames of the current netlist, and both
-benches keep a list of further settings; in run I every frame and every ramp
-run ran on its first setting.
+benches keep a list of further settings; in runs I and J every frame and
+every ramp run ran on its first setting.
 
 ### CPU time
 
@@ -110,17 +113,22 @@ the machine.
 | ota1_ac, ota2_ac, cm_start, loop_comparator | 4 each | under a minute each |
 
 `.ci/run` took 37.7 min of wall time (ci_wall_s 2263) and 265 min of CPU
-(ci_cpu_s 15900) in run I, within the 45 min aimed at. A frame took 1125 to
-1157 s at tt and at most 1210 s elsewhere (aims 1200 s and 1500 s), and a ramp
-run 225 to 239 s at tt (aim 250 s). Most of the drop from run H (58.9 min,
-frames 1508 to 1886 s, ramp runs 300 to 428 s) came from the machine: benches
+(ci_cpu_s 15900) in run I, and 38.1 min (2287 s) and 270 min (16200 s) in run
+J, within the 45 min aimed at. A frame took 1125 to 1157 s at tt in run I and
+1189 to 1211 s in run J, against 1200 s, and at most 1267 s elsewhere (aim
+1500 s); a ramp run took 212 to 239 s at tt (aim 250 s). Most of the drop
+from run H (58.9 min, frames 1508 to 1886 s, ramp runs 300 to 428 s) came
+from the machine: benches
 that did not change took 0.52 to 0.77 of their run-H CPU in run I (model_snr
 31 to 35 s against 45 to 67 s, seq_flow 213 s against 277 s). The circuit's
 own share, measured side by side on one machine, is 0.92 of a frame's CPU at
 the same setting, from 60 fewer transistors (doc/design_notes.rst, Fewer
 transistors a time point). Frames at tt and ff_cold run on gear, which costs
-about 1.2 times trap, because trap stops there. A looser step control (xtrtol
-2 or 7, or trap in the ramp) took 0.55 to 0.9 of the CPU, but changed the
+about 1.2 times trap, because trap stops there: on the tt decks, trap with
+15, 25 and 30 ns steps stopped seven of nine runs, and the other two were
+ended once the rest had stopped. The tt frame therefore sits at its aim,
+within the machine's spread from run to run, and stays in `signoff/pending`.
+A looser step control (xtrtol 2 or 7, or trap in the ramp) took 0.55 to 0.9 of the CPU, but changed the
 frames' fine results or flipped a ramp decision near its threshold
 (doc/design_notes.rst, Step control on the frames and the ramp), so none was
 kept.
