@@ -39,9 +39,10 @@ EDGE_FRAMES = [(32.25, 0.45)]
 # the edge frame, and at ff_cold, where trap stopped at every step limit tried
 # (15 to 30 ns); trap with a 15 ns step at ss_hot, where trap with 20 and 25 ns
 # stopped; gear at the crossed corner ff_hot_low; and trap at the other corners.
-ATTEMPTS = [("trap", 25.0, 1e-3), ("trap", 20.0, 1e-3), ("trap", 15.0, 1e-3), ("gear", 25.0, 1e-3)]
-FIRST = {"tt": ("gear", 25.0, 1e-3), "ff_cold": ("gear", 25.0, 1e-3), "ss_hot": ("trap", 15.0, 1e-3),
-         "ff_hot_low": ("gear", 25.0, 1e-3)}
+TRAP_25, TRAP_20, TRAP_15, GEAR_25 = ("trap", 25.0, 1e-3), ("trap", 20.0, 1e-3), ("trap", 15.0, 1e-3), \
+    ("gear", 25.0, 1e-3)
+ATTEMPTS = [TRAP_25, TRAP_20, TRAP_15, GEAR_25]
+FIRST = {"tt": GEAR_25, "ff_cold": GEAR_25, "ss_hot": TRAP_15, "ff_hot_low": GEAR_25}
 
 
 class ConvertError(Exception):
