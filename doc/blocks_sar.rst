@@ -56,7 +56,8 @@ three-input NOR, 12 transistors a unit. Only the ``vcm`` switch is gated by
 ``track`` rises and raises them only while ``track`` is low, so ``up`` or
 ``dn`` is never high while ``bs`` is. An earlier revision gated all three
 switches by ``bs`` (16 transistors a unit); in every state that the sequencer
-gives, the two drivers set the same switches. The half unit moves to ``vref`` on ``half`` and not ``bs``, so it
+gives, the two drivers set the same switches. The half unit moves to
+``vref`` on ``half`` and not ``bs``, so it
 moves with the other bottoms even when ``half`` rises on the same edge as
 ``track`` falls. The comparator clock is ``sen`` and not ``clk``.
 

@@ -100,26 +100,28 @@ every ramp run ran on its first setting.
 ### CPU time
 
 `cpu_s`, printed by the command benches, is the CPU time of their ngspice,
-Icarus and OpenROAD runs. The figures are from CI run I, with nothing else on
-the machine.
+Icarus and OpenROAD runs. The figures are from CI run K, the `.ci/run` of
+commit 95f798b (documents and the pending row only after run J) on a clean
+clone with an empty HOME and nothing else on the machine. It gave run I's
+figures and codes and ended with SIGNOFF PASS on both configurations.
 
 | bench | runs | CPU a run |
 |---|---|---|
-| sar_ramp (extracted core) | 32 | 193 to 239 s (225 to 239 s at tt), each on its first setting |
-| convert | 3 | 1142 to 1157 s, gear, each on its first setting |
-| convert_edge | 4 | 1125 s (tt, gear), 1210 s (ff_cold, gear), 917 s (ss_hot, trap with a 15 ns step), 886 s (ss_cold, trap), each on its first setting |
-| model_snr, model_inl, model_trim | 4, 8, 4 | 25 to 42 s, the block simulations included |
-| seq_flow | 1 | 213 s |
+| sar_ramp (extracted core) | 32 | 200 to 233 s (203 to 216 s at tt), each on its first setting |
+| convert | 3 | 1147 to 1162 s, gear, each on its first setting |
+| convert_edge | 4 | 1148 s (tt, gear), 1207 s (ff_cold, gear), 922 s (ss_hot, trap with a 15 ns step), 886 s (ss_cold, trap), each on its first setting |
+| model_snr, model_inl, model_trim | 4, 8, 4 | 26 to 44 s, the block simulations included |
+| seq_flow | 1 | 222 s |
 | ota1_ac, ota2_ac, cm_start, loop_comparator | 4 each | under a minute each |
 
-`.ci/run` took 37.7 min of wall time (ci_wall_s 2263) and 265 min of CPU
-(ci_cpu_s 15900) in run I, and 38.1 min (2287 s) and 270 min (16200 s) in run
-J, within the 45 min aimed at. A frame took 1125 to 1157 s at tt in run I and
-1189 to 1211 s in run J, against 1200 s, and at most 1267 s elsewhere (aim
-1500 s); a ramp run took 212 to 239 s at tt (aim 250 s). Most of the drop
-from run H (58.9 min, frames 1508 to 1886 s, ramp runs 300 to 428 s) came
-from the machine: benches
-that did not change took 0.52 to 0.77 of their run-H CPU in run I (model_snr
+`.ci/run` took 37.5 min of wall time (ci_wall_s 2251) and 266 min of CPU
+(ci_cpu_s 15969) in run K, 37.7 min and 265 min in run I, and 38.1 min and
+270 min in run J, within the 45 min aimed at. A frame took 1147 to 1162 s at
+tt in run K, 1125 to 1157 s in run I and 1189 to 1211 s in run J, against
+1200 s, and at most 1267 s elsewhere (aim 1500 s); a ramp run took 203 to
+239 s at tt (aim 250 s). Most of the drop from run H (58.9 min, frames 1508
+to 1886 s, ramp runs 300 to 428 s) came from the machine: benches that did
+not change took 0.52 to 0.77 of their run-H CPU in run I (model_snr
 31 to 35 s against 45 to 67 s, seq_flow 213 s against 277 s). The circuit's
 own share, measured side by side on one machine, is 0.92 of a frame's CPU at
 the same setting, from 60 fewer transistors (doc/design_notes.rst, Fewer
@@ -128,8 +130,8 @@ about 1.2 times trap, because trap stops there: on the tt decks, trap with
 15, 25 and 30 ns steps stopped seven of nine runs, and the other two were
 ended once the rest had stopped. The tt frame therefore sits at its aim,
 within the machine's spread from run to run, and stays in `signoff/pending`.
-A looser step control (xtrtol 2 or 7, or trap in the ramp) took 0.55 to 0.9 of the CPU, but changed the
-frames' fine results or flipped a ramp decision near its threshold
+A looser step control (xtrtol 2 or 7, or trap in the ramp) took 0.55 to 0.9
+of the CPU, but changed the frames' fine results or flipped a ramp decision near its threshold
 (doc/design_notes.rst, Step control on the frames and the ramp), so none was
 kept.
 
