@@ -11,6 +11,7 @@ include mk/layout.mk
 include mk/crossed.mk
 include mk/model.mk
 include mk/blockparams.mk
+include mk/sweep.mk
 
 .PHONY: all setup tools convert sim test unit signoff pending datasheet clean
 

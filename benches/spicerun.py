@@ -29,7 +29,13 @@ def failure(returncode, text):
 
 
 def run(folder, name, deck, attempts):
-    """Run deck(settings) in folder for each settings of attempts in turn, and return the log text.
+    """Run deck(settings) in folder for each settings of attempts in turn, and return the log text."""
+    return run_counted(folder, name, deck, attempts)[0]
+
+
+def run_counted(folder, name, deck, attempts):
+    """Run deck(settings) in folder for each settings of attempts in turn; return the log text and
+    the number (from 1) of the attempt that ran through.
 
     Attempt 1 is NAME.sp with NAME.log, attempt n is NAME_n.sp. Only a timestep too small
     goes on to the next settings; any other failure, or the last attempt failing, raises SpiceError.
@@ -48,7 +54,7 @@ def run(folder, name, deck, attempts):
         problem = failure(result.returncode, log + "\n" + result.stdout)
         if problem is None:
             print(f"{name}: attempt {number} of {len(attempts)} ran through with {settings}")
-            return log
+            return log, number
 
         if not TIMESTEP.search(log + result.stdout) or number == len(attempts):
             raise SpiceError(f"{stem}.sp failed ({problem}), see {log_path}")

@@ -651,6 +651,48 @@ at -387.1, 21.3 and 446.6 mV stopped at 26.757, 13.758 and 11.758 us, and with
 at tt (the other two runs were ended at clock 73 and 77 once the rest had
 stopped). So tt stays on gear, and its frame sits at the aim.
 
+**Stops at the loop comparator's reset.** At tt a DC input of -31.30 mV could
+not be converted: the frame stopped with a timestep too small under each of
+the bench's four settings (gear 25 ns at 18.0155 us, trap 25 ns at 18.2576 us,
+trap 20 ns at 13.2576 us, trap 15 ns at 30.7576 us), at the rise or the fall
+of p1, where one time step carried the loop comparator's decision or reset
+together with the switching of both integrators. The frames of the CI runs
+ran through only because each corner's first setting had been taken from those
+very frames. Three changes of the loop comparator were tried on the deck of
+that input and on the four tt decks of CI (-387.1, 21.3 and 446.6 mV and the
+edge frame), each run with a scratch copy of the bench's deck (ngspice 45, one
+thread, 8 to 13 runs on the 8 cores) up to 32 or 40 us; the stops met on the
+tt decks before fell between 11.76 and 31.76 us, with one at 43.76 us. The unchanged netlist in
+the same scratch deck stopped at 13.2576 us under trap 20 ns and at
+18.2576 us under trap 25 ns, as in the bench.
+
+- *Own clock only.* The comparator takes its clock from p1 through a slow
+  inverter on a small capacitor (the phases' delay cell at 0.5 of its
+  capacitance), so that it decides 1.5 ns after p1 rises and resets 3 ns after
+  p1 falls at tt, midway to the rise of p2e. The 21.3 mV frame stopped under
+  trap 25 ns at 11.7609 us, 10.9 ns after the falling clock edge, which is the
+  comparator's new reset and no integrator edge. The stop had followed the
+  reset. The other runs were ended at 8 to 12 us.
+- *Latches without floating nodes only, on p1 as before.* The SR latch of NOR
+  gates (stack nodes sa, sb, sc) became two cross-coupled inverters set and
+  cleared by NMOS pull-downs, the en latch of clocked inverters (stack nodes
+  la, lb, ka, kb) became transmission gates, and the clock gate (stack node
+  ng) a transmission gate with a pull-down, all with no device in series with
+  another, so no node of them floats while the comparator resets. The
+  -31.3 mV and 21.3 mV frames stopped under trap 25 ns at 14.2574 us and
+  13.7574 us, 7.4 ns after a falling clock edge, where p1 falls; the other
+  three were ended at clocks 35 to 39 with no stop.
+- *Both.* Every run went through to 32 us with no stop: the five tt decks
+  under trap 25 ns, and -31.3, 21.3 and 446.6 mV under trap 15 ns as well.
+
+So the stop comes from the comparator's reset, and it took both changes to
+remove it: the reset on an edge of its own, and a latch whose nodes are all
+driven while it resets. Either alone moved the stop and did not remove it.
+The comparator keeps its 45 transistors and gains one 4.1 um capacitor. Its
+bench gives errors = 0 at tt, ss_hot, ss_cold and ff_cold, with decisions
+(from the clock input, the delay included) of 2.2, 3.9, 3.0 and 1.4 ns on
++-5 mV.
+
 Model
 -----
 

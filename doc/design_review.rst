@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification, the locked limits and the plan. They worked concrete cases
 through it and reported the faults below, each with its failing case. A second
-reading of the plan added case S1, and cases D1 to D6 were found in the
+reading of the plan added case S1, and cases D1 to D7 were found in the
 built blocks and their testbenches. Cases L1 to L7 were found in the
 sequencer and its testbenches. Every fix is in the design, and no limit was
 eased. The last column names the test or run that covers the case. A row that
@@ -203,6 +203,20 @@ Findings
        ``track`` is low; reset clears them with ``track`` high.
      - seq_bench (array control at every clock edge: no ``up`` or ``dn`` while
        ``track`` is high); seq_reset
+   * - D7
+     - At tt a DC input of -31.30 mV stopped with a timestep too small under
+       every setting of the converter bench, at the rise or fall of p1, where
+       one time step carried the loop comparator's decision or reset and both
+       integrators' switching. The CI frames ran through only on a first
+       setting chosen per corner from those very frames.
+     - serious
+     - The loop comparator clocks on p1 through a delay of its own, so it
+       decides and resets on edges of its own, and its latches have no
+       device in series with another, so no node floats while it resets.
+       Every frame at every corner runs on one first setting (trap, 25 ns).
+     - ``make sweep`` (12 DC inputs at tt over the whole range and 2 at each
+       other corner, outside CI, doc/design_notes.rst); rows convert_setting
+       and convert_edge_setting hold every CI frame on the first setting
    * - L1
      - seq_bench passed with ``FINE_GAIN`` 0.5% high (about 2 LSB12 at a
        100 mV residue) and with the rounding term removed. Its residues

@@ -97,17 +97,9 @@ def test_every_attempt_keeps_reltol_1e3_or_tighter(tmp_path):
         assert f"\ntran {step_ns:g}n " in text
 
 
-def test_first_attempt_follows_the_corner():
-    assert convert.attempts("ss_cold") == convert.ATTEMPTS
-    assert convert.attempts("ss_cold")[0] == ("trap", 25.0, 1e-3)
-    assert convert.attempts("tt")[0] == ("gear", 25.0, 1e-3)
-    assert convert.attempts("ff_cold")[0] == ("gear", 25.0, 1e-3)
-    assert convert.attempts("ss_hot")[0] == ("trap", 15.0, 1e-3)
-    assert convert.attempts("ff_hot_low")[0] == ("gear", 25.0, 1e-3)
-    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot_low", "nocorner"):
-        assert sorted(convert.attempts(corner)) == sorted(convert.ATTEMPTS)
+def test_one_first_setting_with_distinct_fallbacks():
+    assert convert.ATTEMPTS[0] == ("trap", 25.0, 1e-3)
     assert len(set(convert.ATTEMPTS)) == len(convert.ATTEMPTS)
-    assert set(convert.FIRST.values()) <= set(convert.ATTEMPTS)
 
 
 def test_levels_listed_by_signoff_are_not_included_again(tmp_path):
@@ -179,14 +171,14 @@ def test_run_prints_the_agreement_after_the_frame(tmp_path, monkeypatch, capsys)
     def frame(folder, name, deck, attempts):
         # the block figures come first, so that a failure there costs no frame
         assert len(fake.measured) == 1
-        assert attempts == convert.attempts("tt")
-        deck(attempts[0])
+        assert attempts == convert.ATTEMPTS
+        deck(attempts[1])
         (pathlib.Path(folder) / "codes.txt").write_text("0 0 1038 1393 0\n")
-        return "idda = -6.3e-05\niref = -1.1e-05\n"
+        return "idda = -6.3e-05\niref = -1.1e-05\n", 2
 
     fake = FakeParameters(root / "tests" / "cases" / "model_params_ideal.txt")
     monkeypatch.setattr(convert.model, "parameter_script", lambda: fake)
-    monkeypatch.setattr(convert.spicerun, "run", frame)
+    monkeypatch.setattr(convert.spicerun, "run_counted", frame)
     monkeypatch.chdir(tmp_path)
     for name, value in {"SIGNOFF_DIR": work, "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_VREF": "1.0",
                         "SIGNOFF_TEMP": "27", "SIGNOFF_HEADER": work / "header.spice",
@@ -198,4 +190,6 @@ def test_run_prints_the_agreement_after_the_frame(tmp_path, monkeypatch, capsys)
     assert "error_lsb12 = -0.182" in out
     assert "model frame 0: k 0, fine 1040, code 1396" in out
     assert "agree_lsb12 = 0.188" in out
+    # the frame ran on its second setting, and the bench says so for the row convert_setting
+    assert "setting = 2" in out
     assert out.rstrip().splitlines()[-1].startswith("cpu_s = ")

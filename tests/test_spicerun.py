@@ -66,6 +66,12 @@ def test_timestep_stop_goes_to_next_settings(fake_ngspice, capsys):
     assert "Timestep too small" not in out
 
 
+def test_counted_run_names_the_setting_that_ran(fake_ngspice):
+    log, number = spicerun.run_counted(fake_ngspice, "frame", deck, ["timestep", "timestep", "pass"])
+    assert number == 3 and "Data Rows" in log
+    assert spicerun.run_counted(fake_ngspice, "frame", deck, ["pass", "timestep"])[1] == 1
+
+
 @pytest.mark.parametrize("outcome", ["syntax", "error", "interrupted", "crash"])
 def test_other_failures_are_not_retried(fake_ngspice, outcome):
     with pytest.raises(spicerun.SpiceError):

@@ -152,6 +152,7 @@ SG13G2 PDK under `PDK_ROOT`.
 | `make test` | unit tests, the sequencer benches, `signoff run` on signoff/sar_core.toml and signoff/rakezoom.toml, then the pending list |
 | `make sim BENCH=ota1_ac CORNER=ss_cold` | one bench at one corner |
 | `make layout` | the coarse core's GDS from layout/sar_core.py (`make layout-picture` redraws doc/sar_core_layout.png) |
+| `make sweep` | DC frames on transistors at 12 inputs over the whole range at tt and 2 at each other corner, with the setting, code, error and CPU of each (about 6 CPU-hours); not part of CI |
 | `make crossed` | each block's shortest bench at the four crossed corners of corners/crossed.toml, then the ramp and one frame at the worst of them; not part of CI |
 | `make rtl` | the sequencer and search compiled for d_cosim |
 | `make blockparams CORNER=tt SAMPLES=2` | the model's block parameters at one corner, with mismatch samples at tt; not part of CI |
