@@ -80,7 +80,7 @@ because the latch outputs then linger near mid-supply before they resolve.
 loop_comparator has the same StrongARM latch at about half size (pair
 2u / 0.5u), on ``clk`` (p1) and ``en``, with ``vset`` clearing the low side of
 its SR latch. ``v`` is high when ``inp`` is above ``inn``. It differs from the
-SAR comparator in two ways, both taken to remove the converter deck's stops
+SAR comparator in three ways, all taken to remove the converter deck's stops
 with a timestep too small at the comparator's reset (doc/design_notes.rst,
 Stops at the loop comparator's reset):
 
@@ -96,6 +96,9 @@ Stops at the loop comparator's reset):
   transmission gates, and the clock gate is a transmission gate with a
   pull-down. No node floats while the comparator resets, and ``ip`` and
   ``in`` see equal loads.
+- Each latch output carries a 6 um cap_cmim (about 55 fF), so that a decision
+  takes about 2 ns at tt and 3.5 ns at ss_hot and spans several time steps of
+  the converter deck.
 
 Layout
 ------

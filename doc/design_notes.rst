@@ -685,13 +685,33 @@ the same scratch deck stopped at 13.2576 us under trap 20 ns and at
 - *Both.* Every run went through to 32 us with no stop: the five tt decks
   under trap 25 ns, and -31.3, 21.3 and 446.6 mV under trap 15 ns as well.
 
-So the stop comes from the comparator's reset, and it took both changes to
-remove it: the reset on an edge of its own, and a latch whose nodes are all
+So the stop comes from the comparator, and it took both changes to take it
+off p1: the reset on an edge of its own, and a latch whose nodes are all
 driven while it resets. Either alone moved the stop and did not remove it.
-The comparator keeps its 45 transistors and gains one 4.1 um capacitor. Its
-bench gives errors = 0 at tt, ss_hot, ss_cold and ff_cold, with decisions
-(from the clock input, the delay included) of 2.2, 3.9, 3.0 and 1.4 ns on
-+-5 mV.
+
+A first ``make sweep`` on this netlist converted every tt input that finished
+(eight of twelve; the other four were ended at clocks 67 to 72 once the cure
+below was found) and -31.3 mV at ss_hot, ss_cold and ff_cold, all on the first
+setting. 405.2 mV stopped under trap 25 ns at all three of those corners:
+at 40.0304 us at ss_hot, 30.4 ns after a rising clock edge, where the
+comparator's own clock rises (30.3 ns); at 42.2641 us at ss_cold and at
+52.2571 us at ff_cold, 14.1 and 7.1 ns after a falling edge, where it resets
+(14.9 and 7.3 ns). At ss_cold gear then stopped at 43.7638 us, again at a
+reset. At that input the residue is 30 mV, near the top of the fine range, so
+x2 is large at every decision and the latch regenerates in a few tens of
+picoseconds, well inside one time step. Newton then has to cross a whole
+decision, or a whole reset, in one step.
+
+- *Slower regeneration.* A 6 um cap_cmim (about 55 fF) on each latch output
+  stretches the decision on +-5 mV from 0.7 to 2.0 ns at tt and from 1.1 to
+  3.5 ns at ss_hot (from the clock's rise after the delay), against the
+  230 ns that the loop leaves it. The ss_cold deck of 405.2 mV, which the
+  same scratch deck on the previous netlist stopped at 42.2641 us exactly as
+  the sweep had, ran through to 43 us, and the ss_hot deck to 41 us.
+
+The comparator keeps its 45 transistors and gains three capacitors. Its bench
+gives errors = 0 at tt, ss_hot, ss_cold and ff_cold, with decisions (from the
+clock input, the delay included) of 3.5, 6.3, 6.2 and 2.1 ns on +-5 mV.
 
 Model
 -----

@@ -211,8 +211,10 @@ Findings
        setting chosen per corner from those very frames.
      - serious
      - The loop comparator clocks on p1 through a delay of its own, so it
-       decides and resets on edges of its own, and its latches have no
-       device in series with another, so no node floats while it resets.
+       decides and resets on edges of its own, its latches have no
+       device in series with another, so no node floats while it resets,
+       and its latch outputs carry 55 fF, so a decision spans several time
+       steps.
        Every frame at every corner runs on one first setting (trap, 25 ns).
      - ``make sweep`` (12 DC inputs at tt over the whole range and 2 at each
        other corner, outside CI, doc/design_notes.rst); rows convert_setting

@@ -45,6 +45,11 @@ xmln2 outp outn dq vssa sg13_lv_nmos w=0.5u l=0.2u
 xmlp1 outn outp vdda vdda sg13_lv_pmos w=0.5u l=0.2u
 xmlp2 outp outn vdda vdda sg13_lv_pmos w=0.5u l=0.2u
 
+* latch loads, so that a decision spans several time steps of the converter deck;
+* 2 ns of regeneration at tt where the loop gives it 230 ns
+xcop outp vssa cap_cmim w=6u l=6u
+xcon outn vssa cap_cmim w=6u l=6u
+
 * reset to vdda while ck is low
 xmrp1 dp ck vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 xmrp2 dq ck vdda vdda sg13_lv_pmos w=0.3u l=0.13u
