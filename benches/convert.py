@@ -176,6 +176,8 @@ def run(frames):
     vvp = root / VVP
     if not vvp.is_file():
         raise ConvertError(f"{vvp}: not built (make rtl)")
+    # ngspice lowercases the instance's vvp string, so the deck names a copy beside it
+    shutil.copy(vvp, work / vvp.name)
     shutil.copy(root / "benches" / "spiceinit", work / ".spiceinit")
     codes = work / CODES_FILE
     if codes.exists():
@@ -185,7 +187,7 @@ def run(frames):
     params = model.parameter_script().measure(work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                               float(os.environ["SIGNOFF_TEMP"]))
     log, setting = spicerun.run_counted(work, "convert", lambda settings: deck(
-        os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, frames, vvp, settings), ATTEMPTS)
+        os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, frames, vvp.name, settings), ATTEMPTS)
     rows = read_codes(codes, len(frames))
     errors = [error_lsb12(row["code"], vin_mv, vref) for row, (vin_mv, _) in zip(rows, frames)]
     for index, (row, (vin_mv, common)) in enumerate(zip(rows, frames)):

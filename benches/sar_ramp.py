@@ -107,7 +107,7 @@ rrst rst_src rst_n 100
 
 xlogic cmp clk rst_n track half sen up0 up1 up2 up3 up4 up5 up6 up7
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 done index0 index1 index2 index3 index4 vdda 0
-+ sar_ramp_top vvp="{root / VVP}"
++ sar_ramp_top vvp="{pathlib.Path(VVP).name}"
 
 xcore inp inn vref vcm clk track half sen up0 up1 up2 up3 up4 up5 up6 up7
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 cmp vdda 0 sar_core
@@ -130,6 +130,8 @@ def main():
     vvp = root / VVP
     if not vvp.is_file():
         raise RampError(f"{vvp}: not built (make {VVP})")
+    # ngspice lowercases the instance's vvp string, so the deck names a copy beside it
+    shutil.copy(vvp, folder / vvp.name)
     shutil.copy(root / "benches" / "spiceinit", folder / ".spiceinit")
     codes_file = folder / CODES_FILE
     if codes_file.exists():

@@ -651,6 +651,13 @@ at -387.1, 21.3 and 446.6 mV stopped at 26.757, 13.758 and 11.758 us, and with
 at tt (the other two runs were ended at clock 73 and 77 once the rest had
 stopped). So tt stays on gear, and its frame sits at the aim.
 
+**Capitals in the checkout's path.** In a clone under a folder with a capital
+letter the converter frames ran through with no sequencer and the bench failed
+on a missing codes.txt, while a ramp run waited with no CPU until it was ended.
+ngspice lowercases the string parameter that carries the d_cosim wrapper's
+path, so Icarus could not open it. Both benches now copy the wrapper into the
+run folder and name it without a path.
+
 **Stops at the loop comparator's reset.** At tt a DC input of -31.30 mV could
 not be converted: the frame stopped with a timestep too small under each of
 the bench's four settings (gear 25 ns at 18.0155 us, trap 25 ns at 18.2576 us,

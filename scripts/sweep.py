@@ -10,7 +10,6 @@ frame (or where every setting stopped), k, fine result, code, error in LSB12 and
 CPU of the bench, from the command log that the convert bench wrote in each run folder.
 """
 
-import os
 import pathlib
 import re
 import subprocess
@@ -94,12 +93,13 @@ def table(out):
 
 def run(out):
     out = pathlib.Path(out)
-    cores = max(1, os.cpu_count() or 1)
+    # every frame starts at once, so that the wall time is the CPU over the cores
     commands = [
         ["signoff", "sim", CONFIG, "convert", "--corner", "tt", "--at", "vin_mv=" + ",".join(map(str, TT_MV)),
-         "--out", str(out / "tt"), "-j", str(cores)],
+         "--out", str(out / "tt"), "-j", str(len(TT_MV))],
         ["signoff", "sim", CONFIG, "convert", "--corner", ",".join(OTHER_CORNERS),
-         "--at", "vin_mv=" + ",".join(map(str, OTHER_MV)), "--out", str(out / "other"), "-j", str(cores)],
+         "--at", "vin_mv=" + ",".join(map(str, OTHER_MV)), "--out", str(out / "other"),
+         "-j", str(len(OTHER_CORNERS) * len(OTHER_MV))],
     ]
     out.mkdir(parents=True, exist_ok=True)
     processes = []

@@ -172,7 +172,9 @@ def test_run_prints_the_agreement_after_the_frame(tmp_path, monkeypatch, capsys)
         # the block figures come first, so that a failure there costs no frame
         assert len(fake.measured) == 1
         assert attempts == convert.ATTEMPTS
-        deck(attempts[1])
+        # ngspice lowercases the vvp string, so the deck names the copy in the run folder
+        assert 'seq_cosim vvp="seq_cosim.vvp"' in deck(attempts[1])
+        assert (pathlib.Path(folder) / "seq_cosim.vvp").is_file()
         (pathlib.Path(folder) / "codes.txt").write_text("0 0 1038 1393 0\n")
         return "idda = -6.3e-05\niref = -1.1e-05\n", 2
 

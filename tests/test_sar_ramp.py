@@ -104,6 +104,8 @@ def test_deck_takes_references_from_refgen(tmp_path):
     assert ".include /r/spice/refgen.spice" in text and ".include /r/spice/sar_core.spice" in text
     assert "xref vref vcm vcmi vocm 0 refgen" in text
     assert "rcm " not in text and "vcms " not in text
+    # ngspice lowercases the vvp string, so the deck names a copy in the run folder, never a path
+    assert 'sar_ramp_top vvp="sar_ramp_top.vvp"' in text
 
 
 def test_listed_refgen_is_not_included_twice(tmp_path):

@@ -1,7 +1,7 @@
 * sar_ramp_top: search controls for the coarse ramp, from rtl/sar_search.sv in d_cosim
 
-* vvp is the compiled wrapper (make build/rtl/sar_ramp_top.vvp); give an absolute
-* path when ngspice does not run in the project root. index selects the ramp's
+* vvp is the compiled wrapper (make build/rtl/sar_ramp_top.vvp); ngspice lowercases it,
+* so give a path without capitals, such as a copy in the run folder. index selects the ramp's
 * input and done rises after the last conversion.
 .subckt sar_ramp_top cmp clk rst_n track half sen up0 up1 up2 up3 up4 up5 up6 up7
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 done index0 index1 index2 index3 index4 vdda vssa

@@ -1,7 +1,7 @@
 * seq_cosim: the sequencer (rtl/sequencer.sv) in d_cosim
 
-* vvp is the compiled wrapper (make build/rtl/seq_cosim.vvp); give an absolute
-* path when ngspice does not run in the project root
+* vvp is the compiled wrapper (make build/rtl/seq_cosim.vvp); ngspice lowercases it,
+* so give a path without capitals, such as a copy in the run folder
 .subckt seq_cosim clk rst_n cmp v track half sen up0 up1 up2 up3 up4 up5 up6 up7
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7
 + lvlp0 lvlp1 lvlp2 lvlp3 lvlp4 lvlp5 lvlp6 lvlp7
