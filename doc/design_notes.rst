@@ -716,6 +716,13 @@ decision, or a whole reset, in one step.
   same scratch deck on the previous netlist stopped at 42.2641 us exactly as
   the sweep had, ran through to 43 us, and the ss_hot deck to 41 us.
 
+The model's parameter script measures each comparator's regeneration from a
+decision at its threshold, in a transient that ended 7.5 ns after the clock.
+With the delay and the latch loads the loop comparator needs about 15 ns there
+at ss_cold (time constant 1.56 ns, against 0.14 ns before), so the script
+failed at ss_hot and ss_cold, and with it the two edge frames of a clean-clone
+CI run. The transient now runs 45 ns past the clock.
+
 The comparator keeps its 45 transistors and gains three capacitors. Its bench
 gives errors = 0 at tt, ss_hot, ss_cold and ff_cold, with decisions (from the
 clock input, the delay included) of 3.5, 6.3, 6.2 and 2.1 ns on +-5 mV.
