@@ -65,13 +65,12 @@ let after_low = (lowb + highb) / 2
 print after_high
 print after_low
 
-* one decision at the threshold on a fine time step, clocked early to keep the run short;
-* 45 ns after the clock, because the loop comparator takes about 15 ns at ss_cold
+* one decision at the threshold on a fine time step, clocked early to keep the run short
 let trial_c = (after_high + after_low) / 2 - @big@
 alterparam clock_delay = 4.5n
 reset
 alter vtryc dc = trial_c
-tran 0.01n 50n 0 @regen_step@
+tran 0.01n 12n 0 @regen_step@
 set wr_singlescale
 set wr_vecnames
 wrdata @name@_regen.dat v(xdut.ck) v(xdut.outp) v(xdut.outn)

@@ -217,13 +217,6 @@ loop_cmp_offset (mV)    -0.32         -0.32         -0.03         -0.44         
 loop_cmp_noise (mV)     0.64          0.97          0.35          0.59          0.36          0.62        
 ======================  ============  ============  ============  ============  ============  ============
 
-The loop comparator was changed after this table was made (its own delayed
-clock and latches with no stacked device, design notes, Stops at the loop
-comparator's reset). In the parameter script of the ``make sweep`` runs its
-offset without mismatch is within the bisection's resolution (0.029 mV) at
-every corner, and its regeneration time constant is 72.5 ps at tt, 115.6 ps
-at ss_hot, 144.5 ps at ss_cold and 46.5 ps at ff_cold.
-
 The amplifier noise floors are given as the square root of ``ota1_noise`` and
 ``ota2_noise``. Without mismatch every unit and half of an array comes out
 equal. In sample 1 the eight SAR units range from 38.213 to 38.385 fF (0.16%

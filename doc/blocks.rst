@@ -14,10 +14,8 @@ outputs change just after the rising edge of ``clk``, except ``len``, which
 changes after the falling edge. Phase p1 is the high half of ``clk`` and p2 the
 low half. The SAR comparator evaluates while ``clk`` is low and ``sen`` is high,
 and the sequencer reads ``cmp`` at the next rising edge. The loop comparator
-evaluates early in p1 while ``len`` is high and holds ``v`` until its next
-decision. Its clock is p1 through a delay of its own, so that it decides
-1.5 ns after p1 rises and resets 3 ns after p1 falls (tt), each on an edge
-that no integrator switch shares. ``vset`` holds ``v`` high. The sequencer reads ``v`` at the
+evaluates at the start of p1 while ``len`` is high and holds ``v`` until its
+next decision. ``vset`` holds ``v`` high. The sequencer reads ``v`` at the
 falling edge of ``clk``.
 
 ==========  ==================================  ==================================

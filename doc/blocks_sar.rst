@@ -77,28 +77,9 @@ The tail is a 4u / 0.13u NMOS switched by the full clock edge. A weak
 tried to spread the kickback in time. Both gave a hysteresis of about 6 mV,
 because the latch outputs then linger near mid-supply before they resolve.
 
-loop_comparator has the same StrongARM latch at about half size (pair
-2u / 0.5u), on ``clk`` (p1) and ``en``, with ``vset`` clearing the low side of
-its SR latch. ``v`` is high when ``inp`` is above ``inn``. It differs from the
-SAR comparator in three ways, all taken to remove the converter deck's stops
-with a timestep too small at the comparator's reset (doc/design_notes.rst,
-Stops at the loop comparator's reset):
-
-- Its clock is p1 through a slow inverter (2 um long devices on a 4.1 um
-  cap_cmim, the phases' delay cell at half its capacitance) and two
-  inverters, so it decides 1.5 ns after p1 rises and resets 3 ns after p1
-  falls at tt, 2.0 ns after at ff_cold and 4.0 ns after at ss_cold, each time
-  before p2e rises (5.0, 3.2 and 6.7 ns after p1 falls). ``en`` is latched
-  and gated by that clock.
-- No device of its logic is in series with another: the SR latch is two
-  cross-coupled inverters set and cleared by NMOS pull-downs about eight times
-  stronger than the PMOS they override, the ``en`` latch and its keeper are
-  transmission gates, and the clock gate is a transmission gate with a
-  pull-down. No node floats while the comparator resets, and ``ip`` and
-  ``in`` see equal loads.
-- Each latch output carries a 6 um cap_cmim (about 55 fF), so that a decision
-  takes about 2 ns at tt and 3.5 ns at ss_hot and spans several time steps of
-  the converter deck.
+loop_comparator is the same circuit at about half size (pair 2u / 0.5u), on
+``clk`` and ``en``, with ``vset`` clearing the low side of the SR latch. ``v`` is
+high when ``inp`` is above ``inn``.
 
 Layout
 ------

@@ -665,7 +665,7 @@ trap 20 ns at 13.2576 us, trap 15 ns at 30.7576 us), at the rise or the fall
 of p1, where one time step carried the loop comparator's decision or reset
 together with the switching of both integrators. The frames of the CI runs
 ran through only because each corner's first setting had been taken from those
-very frames. Three changes of the loop comparator were tried on the deck of
+very frames. Changes of the loop comparator were tried one at a time on the deck of
 that input and on the four tt decks of CI (-387.1, 21.3 and 446.6 mV and the
 edge frame), each run with a scratch copy of the bench's deck (ngspice 45, one
 thread, 8 to 13 runs on the 8 cores) up to 32 or 40 us; the stops met on the
@@ -703,11 +703,11 @@ setting. 405.2 mV stopped under trap 25 ns at all three of those corners:
 at 40.0304 us at ss_hot, 30.4 ns after a rising clock edge, where the
 comparator's own clock rises (30.3 ns); at 42.2641 us at ss_cold and at
 52.2571 us at ff_cold, 14.1 and 7.1 ns after a falling edge, where it resets
-(14.9 and 7.3 ns). At ss_cold gear then stopped at 43.7638 us, again at a
-reset. At that input the residue is 30 mV, near the top of the fine range, so
-x2 is large at every decision and the latch regenerates in a few tens of
-picoseconds, well inside one time step. Newton then has to cross a whole
-decision, or a whole reset, in one step.
+(14.9 and 7.3 ns in a deck of the phases and the delay alone). At ss_cold gear then stopped at 43.7638 us, again at a
+reset. At that input the residue is 30 mV, near the top of the fine range,
+where the integrators swing the most. The latch regenerated with a time
+constant of 70 to 145 ps (tt to ss_cold), so a whole decision, or a whole
+reset, can fall inside one time step, which Newton must then cross at once.
 
 - *Slower regeneration.* A 6 um cap_cmim (about 55 fF) on each latch output
   stretches the decision on +-5 mV from 0.7 to 2.0 ns at tt and from 1.1 to

@@ -97,9 +97,17 @@ def test_every_attempt_keeps_reltol_1e3_or_tighter(tmp_path):
         assert f"\ntran {step_ns:g}n " in text
 
 
-def test_one_first_setting_with_distinct_fallbacks():
-    assert convert.ATTEMPTS[0] == ("trap", 25.0, 1e-3)
+def test_first_attempt_follows_the_corner():
+    assert convert.attempts("ss_cold") == convert.ATTEMPTS
+    assert convert.attempts("ss_cold")[0] == ("trap", 25.0, 1e-3)
+    assert convert.attempts("tt")[0] == ("gear", 25.0, 1e-3)
+    assert convert.attempts("ff_cold")[0] == ("gear", 25.0, 1e-3)
+    assert convert.attempts("ss_hot")[0] == ("trap", 15.0, 1e-3)
+    assert convert.attempts("ff_hot_low")[0] == ("gear", 25.0, 1e-3)
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot_low", "nocorner"):
+        assert sorted(convert.attempts(corner)) == sorted(convert.ATTEMPTS)
     assert len(set(convert.ATTEMPTS)) == len(convert.ATTEMPTS)
+    assert set(convert.FIRST.values()) <= set(convert.ATTEMPTS)
 
 
 def test_levels_listed_by_signoff_are_not_included_again(tmp_path):
@@ -171,7 +179,7 @@ def test_run_prints_the_agreement_after_the_frame(tmp_path, monkeypatch, capsys)
     def frame(folder, name, deck, attempts):
         # the block figures come first, so that a failure there costs no frame
         assert len(fake.measured) == 1
-        assert attempts == convert.ATTEMPTS
+        assert attempts == convert.attempts("tt")
         # ngspice lowercases the vvp string, so the deck names the copy in the run folder
         assert 'seq_cosim vvp="seq_cosim.vvp"' in deck(attempts[1])
         assert (pathlib.Path(folder) / "seq_cosim.vvp").is_file()
