@@ -723,9 +723,49 @@ at ss_cold (time constant 1.56 ns, against 0.14 ns before), so the script
 failed at ss_hot and ss_cold, and with it the two edge frames of a clean-clone
 CI run. The transient now runs 45 ns past the clock.
 
-The comparator keeps its 45 transistors and gains three capacitors. Its bench
-gives errors = 0 at tt, ss_hot, ss_cold and ff_cold, with decisions (from the
-clock input, the delay included) of 3.5, 6.3, 6.2 and 2.1 ns on +-5 mV.
+The reworked comparator kept its 45 transistors and gained three capacitors.
+Its bench gave errors = 0 at tt, ss_hot, ss_cold and ff_cold, with decisions
+(from the clock input, the delay included) of 3.5, 6.3, 6.2 and 2.1 ns on
++-5 mV, and the parameter script put its offset without mismatch within the
+bisection's resolution (0.029 mV) at every corner.
+
+**The reworked comparator moved the ff_cold edge frame.** A clean-clone
+``.ci/run`` of commit 095084a (the rework with every frame on trap at 25 ns)
+ran all seven frames through on that first setting, in 1213 to 1317 s of CPU
+each with a sweep at low priority beside it. Six of them gave the codes of CI
+run I, within 0.1 LSB12 of the ideal. The edge frame at ff_cold gave
+fine -1532 and code 2040 against the model's -1476 and 2115, -4.596 LSB12,
+outside codes_edge's +-4 LSB12, where the signed-off comparator gives
+-0.096 LSB12. The run was ended there, and the product keeps the signed-off
+comparator with the first setting chosen per corner, until a rework both
+converts every input and keeps every code.
+
+Full ff_cold edge frames of the rework with and without the latch loads, each
+saving v, x1 and x2 (scratch decks, trap 25 ns), gave codes 2040 and 2112, so
+the scratch deck repeats the CI frame and the rework without the loads keeps
+the code. The signed-off comparator stopped on trap there, as it did before.
+The two runs read the same decisions up to clock 50 of the frame, where x1
+stood 37 mV lower with the loads at the start of p1. A
+second run saving the comparator's nodes shows why. On the first time step
+after the rising clock edge (0.31 ns, at 28000.31 ns) the SR latch moved from
+vq = 0 V and vqb = 1.32 V to 0.70 V and 0.56 V, with ``ip``, ``in``, ``vset``
+and both latch outputs unchanged, and then resolved to vq high. v rose 1 ns
+after the edge and stayed high for 10.6 ns, until the comparator's real
+decision, so stage 1 took the wrong feedback for the last 4 ns of p2. No
+input drove the latch, so this is the solver and not the circuit: the two
+inverters of 0.3 um carry so little capacitance that, over a long step, their
+metastable point is a solution of the discretised equations, and Newton found
+it. The loads only changed the time grid so that this step fell on a clock
+edge. The next rework gives the SR latch's nodes enough capacitance (tens of
+femtofarads) that a step cannot carry them off their state, and is judged by
+the seven CI frames at every corner before the sweep.
+
+CI run N (the ``.ci/run`` of commit 6e77b11, the signed-off comparator with the
+first setting per corner and the setting rows, on a clean clone under a folder
+with a capital letter and an empty HOME) ended with SIGNOFF PASS on both
+configurations and gave every figure and code of CI run I, each frame on its
+first setting. It took 43.6 min and 277 min of CPU with the scratch frames
+above beside it for its first half hour.
 
 Model
 -----

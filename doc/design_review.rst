@@ -210,15 +210,15 @@ Findings
        integrators' switching. The CI frames ran through only on a first
        setting chosen per corner from those very frames.
      - serious
-     - The loop comparator clocks on p1 through a delay of its own, so it
-       decides and resets on edges of its own, its latches have no
-       device in series with another, so no node floats while it resets,
-       and its latch outputs carry 55 fF, so a decision spans several time
-       steps.
-       Every frame at every corner runs on one first setting (trap, 25 ns).
+     - Open. Reworks of the loop comparator (a clock of its own, latches
+       with no stacked device, loads that slow its regeneration), all three
+       together, ran every frame tried through on one setting, but moved the
+       ff_cold edge frame by -4.6 LSB12, so the product keeps the signed-off comparator and a first
+       setting per corner (doc/design_notes.rst, Stops at the loop
+       comparator's reset). ``signoff/pending`` carries the case.
      - ``make sweep`` (12 DC inputs at tt over the whole range and 2 at each
-       other corner, outside CI, doc/design_notes.rst); rows convert_setting
-       and convert_edge_setting hold every CI frame on the first setting
+       other corner, outside CI); rows convert_setting and
+       convert_edge_setting hold every CI frame on its first setting
    * - L1
      - seq_bench passed with ``FINE_GAIN`` 0.5% high (about 2 LSB12 at a
        100 mV residue) and with the rounding term removed. Its residues

@@ -34,7 +34,11 @@ circuit (commit 3f8de8e); the ramp's mismatch samples differ from run H's,
 because ngspice draws mismatch in the order of the instances and the core
 has fewer of them now. The level column says whether a figure comes from the
 schematic (the kit's transistors and capacitors with estimated wire loads),
-from the drawn core's extraction or from the model. Each figure is the worst
+from the drawn core's extraction or from the model. CI run N, the `.ci/run` of
+commit 6e77b11 (the loop comparator back to this circuit, the setting rows
+added) on a clean clone under a folder with a capital letter and an empty
+HOME, ended with SIGNOFF PASS on both configurations (24 of 24 rows) and gave
+every figure below, with every frame on its first setting. Each figure is the worst
 over the corners named. doc/datasheet.rst gives every row with its least,
 typical and greatest value, and its plots.
 
@@ -58,6 +62,7 @@ typical and greatest value, and its plots.
 | seq_setup, seq_hold | at least 0 ns | setup 197.29 ns (slow), hold 0.177 ns (fast) | routed, 5% derate | layout |
 | seq_route | 0 | 0 violations | routed | layout |
 | loop_gate (own row) | 0 | 0 errors | every corner | schematic |
+| convert_setting, convert_edge_setting (own rows) | 1 | 1 in every frame (run N) | the frames of codes_dc and codes_edge | schematic |
 | snr_stretch | at least 80 dB | 78.6 dB at ss_hot, missed; 80.25 dB at ss_cold | | model |
 | offset_trimmed | within +-1 mV | -0.037 mV | every corner | model |
 
@@ -87,15 +92,23 @@ by ota1_ugbw, Ci1 drawn at half its area by the model's snr row, a search that
 reads k one step low by seq_bench, and a unit's bottom plate on its
 neighbour's switch by LVS.
 
-`signoff/pending`, which CI prints, holds one row: the frame's CPU at tt,
-1189 to 1211 s in run J against the 1200 s aimed at (below). Some converter
-and ramp decks stop with a timestep too small, because ngspice, after a Newton failure,
-restarts its OSDI devices from the failed iterate, which can grow until the
-PSP model returns NaN (doc/design_notes.rst, What the stops are). A deck stops
-at the same point in every run, so the converter bench takes the first
-setting of each corner from whole frames of the current netlist, and both
-benches keep a list of further settings; in runs I and J every frame and
-every ramp run ran on its first setting.
+`signoff/pending`, which CI prints, holds three rows. deck_time is the
+frame's CPU at tt, 1189 to 1211 s in run J against the 1200 s aimed at
+(below). frame_stops and frame_sweep are the converter's stops with a
+timestep too small. Some converter and ramp decks stop, because ngspice,
+after a Newton failure, restarts its OSDI devices from the failed iterate,
+which can grow until the PSP model returns NaN (doc/design_notes.rst, What the
+stops are). In the converter they fall where the loop comparator decides or
+resets, and a DC input of -31.30 mV at tt stops under every setting of the
+bench. A deck stops at the same point in every run, so the converter bench
+takes the first setting of each corner from whole frames of the current
+netlist and keeps a list of further settings, and the rows convert_setting
+and convert_edge_setting fail any CI frame that needed one. Reworks of the
+loop comparator took the stops away in every frame tried, but the last of
+them moved the ff_cold edge frame by -4.6 LSB12, so the product keeps the
+signed-off comparator for now (doc/design_notes.rst, Stops at the loop
+comparator's reset). `make sweep` converts DC inputs over the whole range
+outside CI and records each frame's setting, code and CPU.
 
 ### CPU time
 
@@ -114,7 +127,10 @@ figures and codes and ended with SIGNOFF PASS on both configurations.
 | seq_flow | 1 | 222 s |
 | ota1_ac, ota2_ac, cm_start, loop_comparator | 4 each | under a minute each |
 
-`.ci/run` took 37.5 min of wall time (ci_wall_s 2251) and 266 min of CPU
+Run N took 43.6 min of wall time (ci_wall_s 2617) and 277 min of CPU
+(ci_cpu_s 16630), with four scratch frames of ngspice beside it for its first
+half hour, so it measures neither the circuit nor the machine; its frames took
+1046 to 1333 s. `.ci/run` took 37.5 min of wall time (ci_wall_s 2251) and 266 min of CPU
 (ci_cpu_s 15969) in run K, 37.7 min and 265 min in run I, and 38.1 min and
 270 min in run J, within the 45 min aimed at. A frame took 1147 to 1162 s at
 tt in run K, 1125 to 1157 s in run I and 1189 to 1211 s in run J, against
