@@ -756,9 +756,22 @@ input drove the latch, so this is the solver and not the circuit: the two
 inverters of 0.3 um carry so little capacitance that, over a long step, their
 metastable point is a solution of the discretised equations, and Newton found
 it. The loads only changed the time grid so that this step fell on a clock
-edge. The next rework gives the SR latch's nodes enough capacitance (tens of
-femtofarads) that a step cannot carry them off their state, and is judged by
-the seven CI frames at every corner before the sweep.
+edge.
+
+- *State loads.* The same rework with a 4 um cap_cmim (about 25 fF) on vq
+  and on vqb (bench errors = 0 at every corner, decisions of 4.0, 7.2, 7.1
+  and 2.4 ns) converted -31.3 mV at tt on trap 25 ns (code -2051, the ideal)
+  and ran the ss_cold and ss_hot decks of 405.2 mV past their stops, to 43
+  and 41 us. At ff_cold it stopped on trap 25 ns twice, at 22.000 us
+  (405.2 mV) and at 46.000 us (the edge frame), each exactly on a rising
+  edge of the testbench's clock source, where its pulse has a corner. No
+  run has looked inside those stops yet.
+
+So each change moved the stops to the next sharp event of the deck: p1's
+edges, then the comparator's own, then the clock source's corners. The next
+rework starts from the last netlist and looks at the ff_cold stops on the
+clock corner, and a rework is judged by the seven CI frames at every corner
+before the sweep.
 
 CI run N (the ``.ci/run`` of commit 6e77b11, the signed-off comparator with the
 first setting per corner and the setting rows, on a clean clone under a folder

@@ -104,9 +104,10 @@ bench. A deck stops at the same point in every run, so the converter bench
 takes the first setting of each corner from whole frames of the current
 netlist and keeps a list of further settings, and the rows convert_setting
 and convert_edge_setting fail any CI frame that needed one. Reworks of the
-loop comparator took the stops away in every frame tried, but the last of
-them moved the ff_cold edge frame by -4.6 LSB12, so the product keeps the
-signed-off comparator for now (doc/design_notes.rst, Stops at the loop
+loop comparator moved the stops from p1's edges to the comparator's own edges
+and then to the corners of the testbench's clock, and one of them moved the
+ff_cold edge frame by -4.6 LSB12, so the product keeps the signed-off
+comparator for now (doc/design_notes.rst, Stops at the loop
 comparator's reset). `make sweep` converts DC inputs over the whole range
 outside CI and records each frame's setting, code and CPU.
 
