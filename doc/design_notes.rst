@@ -721,7 +721,8 @@ decision at its threshold, in a transient that ended 7.5 ns after the clock.
 With the delay and the latch loads the loop comparator needs about 15 ns there
 at ss_cold (time constant 1.56 ns, against 0.14 ns before), so the script
 failed at ss_hot and ss_cold, and with it the two edge frames of a clean-clone
-CI run. The transient now runs 45 ns past the clock.
+CI run. The transient was made to run 45 ns past the clock for the rework, and went
+back to 7.5 ns with the signed-off comparator; the next rework needs the longer one.
 
 The reworked comparator kept its 45 transistors and gained three capacitors.
 Its bench gave errors = 0 at tt, ss_hot, ss_cold and ff_cold, with decisions
