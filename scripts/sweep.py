@@ -17,7 +17,7 @@ import sys
 
 CONFIG = "signoff/rakezoom.toml"
 # both ends, both sides of the coarse transitions at -406.25, -93.75, 31.25 and
-# 218.75 mV, and the input that stopped every setting before the loop comparator's rework
+# 218.75 mV, and -31.3 mV, which stops every setting of the converter bench at tt
 TT_MV = [-497.0, -407.3, -405.2, -94.8, -92.7, -31.3, 30.2, 32.3, 150.0, 217.7, 219.8, 497.0]
 OTHER_CORNERS = ["ss_hot", "ss_cold", "ff_cold"]
 OTHER_MV = [-31.3, 405.2]
@@ -60,17 +60,17 @@ def row(folder):
         raise SweepError(f"{folder}: not a convert run folder named CORNER_vin_mv_VALUE")
     frame = FRAME.search(text)
     setting = figure(text, "setting")
-    stopped = ", ".join(f"{time:.4f}" for time in stops(folder)) or "-"
-    cpu = figure(text, "cpu_s")
+    result = {"corner": match["corner"], "vin": float(match["vin"]), "setting": "none", "k": "-", "fine": "-",
+              "code": "-", "error": "-", "stops": ", ".join(f"{time:.4f}" for time in stops(folder)) or "-",
+              "cpu": figure(text, "cpu_s")}
     if frame is None or setting is None:
-        return {"corner": match["corner"], "vin": float(match["vin"]), "setting": "none", "k": "-",
-                "fine": "-", "code": "-", "error": "-", "stops": stopped, "cpu": cpu}
+        return result
     error = figure(text, "error_lsb12")
     if error is None:
         raise SweepError(f"{log}: a frame without error_lsb12")
-    return {"corner": match["corner"], "vin": float(match["vin"]), "setting": str(int(setting)),
-            "k": frame["k"], "fine": frame["fine"], "code": frame["code"], "error": f"{error:+.3f}",
-            "stops": stopped, "cpu": cpu}
+    result.update(setting=str(int(setting)), k=frame["k"], fine=frame["fine"], code=frame["code"],
+                  error=f"{error:+.3f}")
+    return result
 
 
 def table(out):
