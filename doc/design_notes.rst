@@ -774,6 +774,47 @@ rework starts from the last netlist and looks at the ff_cold stops on the
 clock corner, and a rework is judged by the seven CI frames at every corner
 before the sweep.
 
+**Sweep on the signed-off netlist.** ``make sweep`` ran on commit 1b9dc8b
+(the signed-off loop comparator, first setting per corner; ngspice 45, one thread
+a frame, 18 frames at once on 8 cores with three scratch decks beside them). It
+converted 17 of the 18 frames, 16 on their first setting, each within -0.608 to
++0.205 LSB12 of the ideal code. -31.3 mV at tt stopped under all four settings at
+the times of the earlier runs. 405.2 mV at ff_cold stopped under settings 1 to 3
+and converted on setting 4 in 3077 s of CPU. The table, as the sweep printed it::
+
+   corner    vin_mv   setting  k   fine    code    error_lsb12  stops_us          cpu_s
+   tt         -497.0  1        -8    146  -32572       -0.038  -                  1344
+   tt         -407.3  1        -7   1474  -26694       -0.074  -                  1343
+   tt         -405.2  1        -7   1578  -26554       +0.074  -                  1342
+   tt          -94.8  1        -2   1474   -6214       -0.074  -                  1343
+   tt          -92.7  1        -1  -1474   -6074       +0.074  -                  1333
+   tt          -31.3  none      -      -       -            -  18.0155, 18.2576, 13.2576, 30.7576      -
+   tt           30.2  1         1  -1578    1978       -0.074  -                  1328
+   tt           32.3  1         1  -1476    2115       -0.113  -                  1340
+   tt          150.0  1         2   1222    9832       +0.100  -                  1332
+   tt          217.7  1         4  -1578   14266       -0.074  -                  1330
+   tt          219.8  1         4  -1474   14406       +0.074  -                  1335
+   tt          497.0  1         8   -146   32572       +0.038  -                  1337
+   ss_hot      -31.3  1         0  -1526   -2048       +0.205  -                  1109
+   ss_hot      405.2  1         6   1470   26549       -0.387  -                  1116
+   ss_cold     -31.3  1        -1   1516   -2061       -0.608  -                  1072
+   ss_cold     405.2  1         6   1470   26549       -0.387  -                  1099
+   ff_cold     -31.3  1         0  -1528   -2051       +0.017  -                  1376
+   ff_cold     405.2  4         7  -1580   26552       -0.199  30.5000, 37.2550, 62.7548   3077
+   frames: 18, converted: 17, on the first setting: 16
+
+**A stop on a quiet circuit.** The state-load rework's ff_cold deck of 405.2 mV
+(scratch, trap 25 ns) was run again to its stop, saving every node from 21.9 us.
+The last accepted points are 25 ns apart up to 21994.37 ns, then a step of 5.63 ns
+to the clock source's corner at 22000 ns, which was accepted with every node
+inside the rails and no node more than 1.4 mV from the point before. Every retry
+after it failed, down to the least step (2.5e-19 s), although nothing in the
+circuit moves there. So this stop is at no event of the circuit: it is the
+simulator's retry, as in What the stops are, started on the first step after a
+breakpoint. A run of the same deck with the invalid-operation trap armed after
+its first minute trapped once, at an address that was not resolved to a function.
+No run yet shows why the first attempt after that breakpoint failed.
+
 CI run N (the ``.ci/run`` of commit 6e77b11, the signed-off comparator with the
 first setting per corner and the setting rows, on a clean clone under a folder
 with a capital letter and an empty HOME) ended with SIGNOFF PASS on both
