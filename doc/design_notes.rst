@@ -812,7 +812,8 @@ after it failed, down to the least step (2.5e-19 s), although nothing in the
 circuit moves there. So this stop is at no event of the circuit: it is the
 simulator's retry, as in What the stops are, started on the first step after a
 breakpoint. A run of the same deck with the invalid-operation trap armed after
-its first minute trapped once, at an address that was not resolved to a function.
+its first minute of wall time ended at its first trap, in clock 36 of the frame
+(the clock of the stop), at an address that was not resolved to a function.
 No run yet shows why the first attempt after that breakpoint failed.
 
 CI run N (the ``.ci/run`` of commit 6e77b11, the signed-off comparator with the
