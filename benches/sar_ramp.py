@@ -21,7 +21,10 @@ COMMON_MODE = 0.5
 # A run that stops with a timestep too small goes on to the next. Every attempt
 # keeps reltol at 1e-3, where the decisions were found right. An ff_cold stop
 # that held under rshunt 1e12 and 1e13 ran through under 1e11, which leaks a
-# held vx by under 0.1 mV over a search.
+# held vx by under 0.1 mV over a search. Every attempt solves with KLU, which
+# gave the same 32 codes as the Sparse solver in all 32 runs of the row and
+# about 0.93 of its CPU; the time-step control stays as it is, because a looser
+# one (xtrtol 2) flipped a decision that sits within a few mV of its threshold.
 ATTEMPTS = [("gear", 50.0, 1e-3, 1e12), ("trap", 50.0, 1e-3, 1e12), ("gear", 50.0, 1e-3, 1e11),
             ("trap", 50.0, 1e-3, 1e11), ("gear", 25.0, 1e-3, 1e12)]
 VDIFF_MV = [-500.0 + 1000.0 * i / (CONVERSIONS - 1) for i in range(CONVERSIONS)]
@@ -84,7 +87,7 @@ def deck(header, netlist, root, attempt=ATTEMPTS[0]):
 .include {header}
 .include {netlist}
 {includes}.include {root / BRIDGE}
-.option method={method} reltol={reltol:g} rshunt={rshunt:g}
+.option method={method} reltol={reltol:g} rshunt={rshunt:g} klu
 
 * supply, and vref through its pin and route into the reference string
 vdda vdda 0 {{vdd}}

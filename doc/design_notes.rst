@@ -816,6 +816,35 @@ its first minute of wall time ended at its first trap, in clock 36 of the frame
 (the clock of the stop), at an address that was not resolved to a function.
 No run yet shows why the first attempt after that breakpoint failed.
 
+**The -31.3 mV stop in the device model.** The tt deck of -31.3 mV on gear
+(commit 5f02c0c, ngspice 45, one thread, run only to 20 us) stopped at
+18.0155 us, as in the sweep, after 348 s of CPU, and stopped at the same time
+with itl4 raised from 10 to 50. Run again with the floating-point unit's
+invalid-operation trap unmasked after 335 s of CPU, it ended at its first
+trap in the clock of the stop, inside ``eval`` of the kit's compiled PSP 103
+model. So this stop too ends where the device model is handed an iterate that
+is no longer physical, as in What the stops are; a longer Newton loop does not
+bring the first attempt back.
+
+**Solver and step control on the present netlists.** Each option below was
+run on the netlists of commit 5f02c0c (ngspice 45, one thread a run, 8 to 13
+runs at once on 8 cores), and kept only where every code came out the same.
+
+- KLU on the seven CI frames: every frame ran on its first setting and six gave
+  the codes of CI run P, but the ss_cold edge frame read 2112 (-0.096 LSB12)
+  against 2115 (+0.091) on the Sparse solver. The tt edge frame's bench took 1504 s of
+  CPU, its block measurements (27 s) included, against 1549 s for the same
+  deck alone on Sparse beside it. Not kept.
+- KLU on the ramp: the same 32 codes as the Sparse solver in all 32 runs of
+  coarse_residue (4 corners, 8 samples), each pair run side by side; 7475 s of
+  CPU against 7864 s in all, 0.80 to 1.04 of the Sparse run each, and 199 s
+  against 218 s at tt sample 1 with six runs on the machine. Kept: every
+  ramp attempt now solves with KLU.
+- KLU with ``xtrtol`` 2 on the ramp: 0.68 to 0.87 of the CPU, but ff_cold
+  sample 3 read k = 5 for k = 4 at conversion 24 and sample 4 k = 7 for k = 6
+  at conversion 28. Trap, with KLU or without, flipped tt sample 1 at
+  conversion 24. Not kept.
+
 CI run N (the ``.ci/run`` of commit 6e77b11, the signed-off comparator with the
 first setting per corner and the setting rows, on a clean clone under a folder
 with a capital letter and an empty HOME) ended with SIGNOFF PASS on both

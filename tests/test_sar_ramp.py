@@ -87,7 +87,8 @@ def test_every_attempt_keeps_reltol_1e3_or_tighter():
     for method, max_step_ns, reltol, rshunt in sar_ramp.ATTEMPTS:
         text = sar_ramp.deck("header.spice", "/dev/null", pathlib.Path("/r"),
                              (method, max_step_ns, reltol, rshunt))
-        assert f".option method={method} reltol={reltol:g} rshunt={rshunt:g}\n" in text
+        assert f".option method={method} reltol={reltol:g} rshunt={rshunt:g} klu\n" in text
+        assert "xtrtol" not in text
         assert method in ("gear", "trap") and reltol <= 1e-3 and rshunt >= 1e11
         assert f" 0 {max_step_ns:g}n\n" in text
 
