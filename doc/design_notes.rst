@@ -852,6 +852,26 @@ configurations and gave every figure and code of CI run I, each frame on its
 first setting. It took 43.6 min and 277 min of CPU with the scratch frames
 above beside it for its first half hour.
 
+CI run P (the ``.ci/run`` of commit 5f02c0c, the same netlists and benches as
+run N, clean clone, empty HOME, nothing else on the machine) ended with SIGNOFF
+PASS on both configurations and gave run I's codes, every frame on its first
+setting, in 43.9 min and 313 min of CPU (ci_cpu_s 18772). Its frames took 1416
+to 1466 s at tt and ff_cold and 1110 to 1142 s at ss_hot and ss_cold, and its
+ramp runs 212 to 269 s.
+
+CI run Q (the ``.ci/run`` of commit feaca2d, the ramp on KLU, under the same
+conditions as run P) ended with SIGNOFF PASS on both configurations (the lock
+2 of 2, every planted fault caught) and gave run I's codes, every frame on its
+first setting, in 42.4 min (ci_wall_s 2542) and 299 min of CPU (ci_cpu_s
+17949). cpu_s: convert 1344, 1346 and 1363 s; convert_edge 1339 s (tt), 1428 s
+(ff_cold), 1071 s (ss_hot) and 1115 s (ss_cold); sar_ramp 207 to 251 s;
+model_snr 38 to 42 s; model_inl 47 to 59 s; model_trim 33 to 38 s; seq_flow
+259 s. seq_flow, which no change since run K touched, took 1.17 times its run-K
+CPU and the tt frames 1.16 to 1.19 times theirs, so this machine ran slower than
+run K's, and the run stays over run K's 266 min of CPU. No setting that keeps
+every code (see Solver and step control on the present netlists) saves more than
+the ramp's few percent.
+
 Model
 -----
 

@@ -131,7 +131,10 @@ figures and codes and ended with SIGNOFF PASS on both configurations.
 Run N took 43.6 min of wall time (ci_wall_s 2617) and 277 min of CPU
 (ci_cpu_s 16630), with four scratch frames of ngspice beside it for its first
 half hour, so it measures neither the circuit nor the machine; its frames took
-1046 to 1333 s. `.ci/run` took 37.5 min of wall time (ci_wall_s 2251) and 266 min of CPU
+1046 to 1333 s. Run Q, the `.ci/run` of commit feaca2d (the ramp on KLU) on
+a slower machine, took 42.4 min and 299 min of CPU (ci_cpu_s 17949), with
+frames of 1339 to 1428 s at tt and ff_cold and ramp runs of 207 to 251 s
+(doc/design_notes.rst, Converter). `.ci/run` took 37.5 min of wall time (ci_wall_s 2251) and 266 min of CPU
 (ci_cpu_s 15969) in run K, 37.7 min and 265 min in run I, and 38.1 min and
 270 min in run J, within the 45 min aimed at. A frame took 1147 to 1162 s at
 tt in run K, 1125 to 1157 s in run I and 1189 to 1211 s in run J, against
