@@ -95,8 +95,9 @@ def code(k, fine, ovr, offsets, package=PACKAGE):
     """Output word with the coarse level's own offset, scaled and clipped as the sequencer does."""
     if k not in offsets:
         raise CalibrationError(f"coarse level {k} out of range")
+    # over-range clips to the end of its own side, as the sequencer does at k = 8 and k = -8
     if ovr:
-        return CODE_MAX
+        return CODE_MAX if k > 0 else CODE_MIN
     shift, gain, offset = fine_weight(package)
     word = int(np.floor(((fine + offsets[k]) * gain - offset) / 2 ** shift + 0.5))
     return max(CODE_MIN, min(CODE_MAX, word))

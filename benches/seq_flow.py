@@ -44,6 +44,22 @@ def slack(text, kind):
     return number
 
 
+ELECTRICAL = ("max_slew", "max_capacitance", "max_fanout")
+
+
+def electrical_count(text):
+    """Max slew, capacitance and fanout violations that sta.tcl counted, added up."""
+    total = 0
+    for check in ELECTRICAL:
+        found = re.findall(rf"^violations {check} (\S+)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise FlowError(f"expected one {check} violation count, found {len(found)}")
+        if not found[0].isdigit():
+            raise FlowError(f"unreadable {check} violation count {found[0]!r}")
+        total += int(found[0])
+    return total
+
+
 def drc_count(report):
     """Violations listed in the detailed router's report; a missing report is an error."""
     if not report.exists():
@@ -79,6 +95,7 @@ def main():
                           dict(env, RESULTS=str(results), LIBERTY=str(platform_lib / liberty)))
         figures[f"setup_slack_{corner}_ns"] = slack(text, "max")
         figures[f"hold_slack_{corner}_ns"] = slack(text, "min")
+        figures[f"electrical_violations_{corner}"] = electrical_count(text)
     antenna = run_logged(["openroad", "-exit", "-no_init", str(root / "flow" / "antenna.tcl")],
                          work / "antenna.log", work, dict(env, RESULTS=str(results)))
     figures["route_violations"] = drc_count(reports / "5_route_drc.rpt") + antenna_count(antenna)

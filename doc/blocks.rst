@@ -52,8 +52,12 @@ decisions                                    k
 n above, then below                          n
 n below, then above                          -(n - 1)
 nine below                                   -8
-nine above                                   8, over-range flagged
+nine above                                   8, the search's flag set
 ===========================================  ============================
+
+The search's flag of nine decisions above still goes to the ramp's wrapper, but
+the sequencer takes over-range from the fine part at both ends (doc/sequencer.rst,
+Decimator), so that the SAR comparator's offset forces no code.
 
 Fine stage levels
 -----------------

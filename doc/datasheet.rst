@@ -106,8 +106,8 @@ Area and power
 The drawn coarse core (unit array, replica, switches, drivers and StrongARM
 comparator) is 15945 um2, from its layout's bounding box. The rest of the
 analog macro is not drawn. The routed sequencer occupies a 230 um square die
-in the stock flow, with 1131 cells after the flow's synthesis (16423 um2 of
-cells). The analog supply power at typical is 76.7 uW, and the reference
+in the stock flow, with 1158 cells after the flow's synthesis (16376 um2 of
+cells; ``signoff sim`` of seq_flow, Sequencer document). The analog supply power at typical is 76.7 uW, and the reference
 draws another 10.9 to 11.1 uW from vref.
 
 Plots

@@ -446,6 +446,15 @@ The decoding test covers inputs up to 0.85 of full scale and keeps the full
 range as a listed expected failure. The coarse residue stays below 0.8 of full
 scale.
 
+**Scaling at rest cost cells.** Holding ``partial`` with an enable after clock 8
+(a multiplexer on each of its 15 bits) took the flow's synthesis from 1131 to
+1248 cells, and 1225 with the over-range repair. Zeroing the digit instead of
+the multiple and clearing ``partial`` outside clocks 0 to 8 gave 1158 cells and
+16376 um2, against 16423 um2 before; letting ``partial`` decay by its own shift
+gave 1130 cells but would have switched with the signal up to clock 16, where the
+modulator starts to integrate. The sequencer clears it (each count from the flow's
+synthesis report of ``signoff sim`` of seq_flow, or of the flow's synth step alone).
+
 Converter
 ---------
 

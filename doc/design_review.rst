@@ -6,7 +6,8 @@ specification, the locked limits and the plan. They worked concrete cases
 through it and reported the faults below, each with its failing case. A second
 reading of the plan added case S1, and cases D1 to D7 were found in the
 built blocks and their testbenches. Cases L1 to L7 were found in the
-sequencer and its testbenches. Every fix is in the design, and no limit was
+sequencer and its testbenches, and L8 to L11 in a review of the signed-off
+sequencer. Every fix is in the design, and no limit was
 eased. The last column names the test or run that covers the case. A row that
 names a part not built yet is carried in ``signoff/pending``.
 
@@ -286,3 +287,43 @@ Findings
        the results and ``valid`` move from clock 1 to clock 9 of the next
        frame. 786 cells.
      - seq_word; seq_bench; seq-cells; seq-cosim-check
+   * - L8
+     - seq_bench never checked the ``len`` window: a sequencer whose ``len``
+       ran from clock 17, or ended at clock 125 and so dropped the frame's
+       last loop decision, passed seq_bench, seq_reset and seq-cosim-check.
+     - serious
+     - seq_bench holds ``len`` at every rising edge to the frame table of
+       doc/sequencer.rst (set on the falling edge inside clocks 16 to 126).
+     - seq_bench (either end moved by a clock fails it); planted fault
+       len_window_short
+   * - L9
+     - ``partial`` and its adder kept switching with the second integrator's
+       count through clocks 16 to 127, while the modulator integrates, where
+       the output scaling needs them only in clocks 0 to 8.
+     - minor
+     - The digit is zero and ``partial`` is cleared outside clocks 0 to 8,
+       with the same codes.
+     - seq_bench (the digit, the multiple and ``partial`` at rest after
+       clock 8);
+       seq_word; seq-cosim-check
+   * - L10
+     - seq_flow printed the max slew, capacitance and fanout violators of the
+       routed sequencer but counted none of them, so a violation there failed
+       no row.
+     - minor
+     - flow/sta.tcl prints OpenSTA's count of each check, and the bench adds
+       them into one figure at each Liberty corner.
+     - rows seq_electrical_slow and seq_electrical_fast; tests/test_seq_flow.py
+   * - L11
+     - At the positive end ``ovr`` and the forced code 32767 came from the SAR
+       comparator (nine decisions above), offset included, while at the negative
+       end they came from the fine part. With -75 mV of SAR offset, 0.47 V read
+       32767 with ``ovr`` set where about 30802 is right, and k = 8 with a fine
+       part above +2047 was never flagged. seq_bench took its expected ``ovr``
+       from the same rule.
+     - serious
+     - ``ovr`` at k = 8 mirrors k = -8: a fine part above 2047 LSB16 sets it,
+       and no code is forced from the comparator. seq_bench takes its expected
+       ``ovr`` from the real residue.
+     - seq_bench (0.47 V at -75 mV and 0.55 V at +75 mV of array offset,
+       +0.52, +0.535 and +0.62 V); seq_word (every cascade sum at every k)

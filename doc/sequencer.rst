@@ -128,17 +128,23 @@ final, so the sum of clock 8 is the exact fine part of the word. It needs a
 17-bit adder and a 15-bit partial sum. k is held from clock 11 of its own frame
 for this, because the next search overwrites it from clock 3 on. At the end of
 clock 8 the word k * 4096 plus the fine part is clipped and registered with k,
-``fine`` and the over-range flag, and ``valid`` is high in clock 9.
+``fine`` and the over-range flag, and ``valid`` is high in clock 9. From clock 9
+on the digit is zero and the partial sum is cleared, so that no adder switches
+with the signal while the modulator integrates.
 
-``ovr`` is set in two cases, and ``code`` is then clipped to the matching end:
+``ovr`` is set in two cases, one at each end, and ``code`` is then clipped to
+the matching end:
 
-* the search was above at all nine decisions (k = 8, input above +8.5 steps),
-  and ``code`` is 32767;
+* k = 8 and the fine part is above 2047 LSB16, a residue above half a step
+  (input above +8.5 steps), and ``code`` is 32767;
 * k = -8 and the fine part is below -2048 LSB16, a residue below minus half a
   step (input below -8.5 steps), and ``code`` is -32768.
 
-The second case is needed because the thresholds of the search reach only -7.5
-steps on the negative side. Any input below -468.75 mV gives k = -8, and below
+Both come from the fine part, so the SAR comparator's offset neither sets
+``ovr`` nor forces a code: with -75 mV of offset, 0.47 V gives k = 8, a fine
+part near -1966 and a code near 30802. The search's own flag of nine decisions
+above is not used. The fine part is needed at the negative end in any case,
+because the thresholds of the search reach only -7.5 steps there. Any input below -468.75 mV gives k = -8, and below
 -625 mV the residue is beyond the fine stage's full scale. Between -468.75 and
 -531.25 mV ``code`` clips without ``ovr``, as it does between 468.75 and
 531.25 mV.
@@ -241,7 +247,9 @@ The testbench applies one case a frame. The cases are:
 * every coarse transition, +-(j + 1/2) s +- 1 mV for j = 0 to 8;
 * 0 V and the three DC inputs of the specification;
 * the full-scale ends and beyond them (+-0.4999, +-0.5, +-0.6 and +-0.7 V),
-  and -0.52, -0.535 and -0.62 V for the negative over-range;
+  -0.52, -0.535 and -0.62 V for the negative over-range and +0.52, +0.535
+  and +0.62 V for the positive one, and 0.47 V with the array offset by
+  -75 mV and 0.55 V with it offset by +75 mV;
 * residues of +-100 mV at k = -6, -3, 0, 3 and 6, with the array offset by
   +-75 mV, and residues of +-95.6 mV (the worst decoding error) and +-75 mV;
 * five frames in which one decision is made unknown, each near its own
@@ -266,24 +274,26 @@ Each result is checked for:
 * ``code13`` equal to ``code`` rounded as in the Decimator section;
 * k equal to the nearest level of the input less the offset, or the listed k
   where a decision was unknown;
-* ``ovr`` as in the Decimator section;
+* ``ovr`` from the real residue: k = 8 and a residue above half a step, or
+  k = -8 and one below minus half a step;
 * the cascade sum against the bits that the loop gave, and 112 bits.
 
 At every rising edge after reset the testbench also checks that no output is
-unknown, the controls against the frame timing table, the array controls (no
-unit up and down at once, nothing moved while tracking), that the loop
-comparator is not clocked in reset and that the level common mode stays within
-one half of rest. An immediate assertion requires ``cmp`` to be known whenever
+unknown, the controls against the frame timing table, ``len`` among them (set
+on the falling edge inside clocks 16 to 126), the array controls (no unit up
+and down at once, nothing moved while tracking), that the loop comparator is
+not clocked in reset, that the level common mode stays within one half of
+rest, and that the scaling rests after clock 8 (the digit and the multiple
+zero from clock 9, the partial sum zero from clock 10). An immediate assertion requires ``cmp`` to be known whenever
 ``sen`` is high, and the run must see exactly one failure of it for each frame
 with an unknown decision.
 
-``tests/seq/seq_word.sv`` forces the counter, the second integrator, the held k
-and its over-range flag inside the sequencer, runs the nine clocks of the
+``tests/seq/seq_word.sv`` forces the counter, the second integrator and the
+held k inside the sequencer, runs the nine clocks of the
 scaling, and checks ``code``, ``code13``, ``coarse``, ``fine``, ``ovr`` and
 ``valid`` against the formulas of the Decimator section. The fine weight is
 typed into the test (87955, -33 and a shift of 16), so a wrong package fails.
-It covers every 14-bit cascade sum with k from -8 to 8, and again with k = 8
-and over-range.
+It covers every 14-bit cascade sum with k from -8 to 8.
 
 ``tests/seq/seq_reset.sv`` asserts reset without a clock, releases it after
 four clocks, and counts unknown output bits at both edges over four frames of
@@ -308,14 +318,14 @@ its 2^15 gave 41 failures in ``seq_bench`` (all ``word``) and 123858 in
 ==================================================  =========================  ===============================
 command                                             figure                     result
 ==================================================  =========================  ===============================
-``make -s -f mk/rtl.mk seq-bench``                  failures                   0 of 728 checks
-``make -s -f mk/rtl.mk seq-word``                   failures                   0 of 294912 checks
+``make -s -f mk/rtl.mk seq-bench``                  failures                   0 of 763 checks
+``make -s -f mk/rtl.mk seq-word``                   failures                   0 of 278528 checks
 ``make -s -f mk/rtl.mk seq-reset``                  unknown_outputs            0 of 3044 samples
 ``make -s -f mk/rtl.mk seq-reset``                  wrong_results              0
 ``make -s -f mk/rtl.mk seq-cosim-check``            cosim_errors, cosim_codes  0 and 2, in 1.35 s
 ``make -s -f mk/rtl.mk seq-lint``                   warnings                   0
 ``python3 -m pytest tests/test_fine_weight.py``     tests                      16 passed, 1 expected failure
-``make -s -f mk/rtl.mk seq-cells``                  cells, flip-flops, area    786, 138, 12962 um2
+``make -s -f mk/rtl.mk seq-cells``                  cells, flip-flops, area    796, 136, 12999 um2
 ==================================================  =========================  ===============================
 
 ``make seq-cells`` maps the sequencer with Yosys (``read_slang``) onto the
@@ -355,16 +365,21 @@ after 297 hold buffers.
 After the flow, ``flow/sta.tcl`` times the routed database with the flow's own
 extracted parasitics, with one corner's Liberty loaded at a time, and
 ``flow/antenna.tcl`` checks antennas. The bench prints the worst setup and hold
-slack at each corner and the sum of detailed-route and antenna violations.
+slack at each corner, the count of max slew, max capacitance and max fanout
+violations against that corner's Liberty limits (OpenSTA's own counts; rows
+seq_electrical_slow and seq_electrical_fast hold them at 0), and the sum of
+detailed-route and antenna violations.
 
 ==================  ==========  ==========
 figure              slow        fast
 ==================  ==========  ==========
-setup slack         197.29 ns   198.32 ns
+setup slack         197.34 ns   198.34 ns
 hold slack          0.419 ns    0.177 ns
 ==================  ==========  ==========
 
 These come from ``signoff sim signoff/rakezoom.toml seq_flow`` on the sequencer
-with the serial output scaling (1131 cells after the flow's synthesis, 16423 um2
-of cells). The route had no violation, and the run took 337 s of CPU with the
-flow on one thread.
+with the scaling at rest after clock 8 and over-range from the fine part at
+both ends (1158 cells after the flow's synthesis, 16376 um2 of cells). The
+route had no violation, no check of max slew, capacitance or fanout failed at
+either corner, and the run took 281 s of CPU with the flow on one thread. The
+serial scaling before those repairs gave 1131 cells and 16423 um2.

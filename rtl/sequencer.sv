@@ -29,13 +29,16 @@ module sequencer
     logic        [6:0]  count;
     logic        [6:0]  next;
     logic signed [4:0]  k;
+    // the search's flag of nine decisions above goes unused: over-range comes from
+    // the fine part at both ends, so that the SAR comparator's offset forces no code
+    /* verilator lint_off UNUSEDSIGNAL */
     logic               k_ovr;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic               v_bit;
     logic signed [7:0]  first;
     logic signed [7:0]  first_next;
     logic signed [13:0] second;
     logic signed [4:0]  frame_k;
-    logic               frame_ovr;
     logic               converted;
 
     assign next = count + 7'd1;
@@ -161,42 +164,47 @@ module sequencer
     // output scaling, one digit a clock in clocks 0 to 8
     localparam logic signed [16:0] ROUNDING = 17'((1 << (FINE_SHIFT - 1)) - FINE_OFFSET);
 
+    logic               scaling;
     logic signed [2:0]  digit;
     logic signed [16:0] multiple;
     logic signed [16:0] sum;
     logic signed [14:0] partial;
     logic signed [17:0] word;
+    logic               above;
     logic               below;
 
-    assign digit    = GAIN_DIGITS[3 * count[3:0] +: 3];
+    // the scaling runs in clocks 0 to 8 only; after it the digit is zero and
+    // partial is cleared, so that no adder switches with the signal while the
+    // modulator integrates
+    assign scaling  = count <= 7'd8;
+    assign digit    = scaling ? GAIN_DIGITS[3 * count[3:0] +: 3] : '0;
     assign multiple = digit[0] ? 17'(second) : digit[1] ? 17'(second) <<< 1 : '0;
     assign sum      = (count == 7'd0 ? ROUNDING : 17'(partial)) + (multiple ^ {17{digit[2]}})
                       + 17'(digit[2]);
 
     // Each sum is shifted down by one digit before the next is added, so the bits
     // that are already final leave the adder, and the sum of clock 8 is exactly
-    // (fine * FINE_GAIN - FINE_OFFSET + 2^15) >> 16. partial runs freely because
-    // clock 0 starts from the rounding constant.
+    // (fine * FINE_GAIN - FINE_OFFSET + 2^15) >> 16. Clock 0 starts from the
+    // rounding constant, so partial may rest at zero from clock 9 on.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             partial <= '0;
         else
-            partial <= 15'(sum >>> 2);
+            partial <= scaling ? 15'(sum >>> 2) : '0;
     end
 
     // k of the frame, held for the scaling in the next
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            frame_k   <= '0;
-            frame_ovr <= 1'b0;
-        end else if (count == 7'd11) begin
-            frame_k   <= k;
-            frame_ovr <= k_ovr;
-        end
+        if (!rst_n)
+            frame_k <= '0;
+        else if (count == 7'd11)
+            frame_k <= k;
     end
 
-    // word, and over-range low where k = -8 leaves a fine part below minus half a step
+    // word, and over-range where k = 8 leaves a fine part above half a step or
+    // k = -8 one below minus half a step
     assign word  = (18'(frame_k) <<< 12) + 18'(sum);
+    assign above = frame_k == 5'sd8 && sum > 17'sd2047;
     assign below = frame_k == -5'sd8 && sum < -17'sd2048;
 
     // results of the frame before, new in clock 9
@@ -214,7 +222,7 @@ module sequencer
                 converted <= 1'b1;
 
             if (count == 7'd8 && converted) begin
-                if (frame_ovr || word > 18'sd32767)
+                if (above || word > 18'sd32767)
                     code <= 16'sh7fff;
                 else if (below || word < -18'sd32768)
                     code <= 16'sh8000;
@@ -222,7 +230,7 @@ module sequencer
                     code <= 16'(word);
                 coarse <= frame_k;
                 fine   <= second;
-                ovr    <= frame_ovr || below;
+                ovr    <= above || below;
                 valid  <= 1'b1;
             end
         end

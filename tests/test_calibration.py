@@ -125,3 +125,10 @@ def test_no_frames_or_garbled_fine_fails():
     rows[10] = (rows[10][0], float("nan"))
     with pytest.raises(calibration.CalibrationError):
         calibration.step_weights(rows)
+
+
+def test_over_range_clips_to_its_own_end():
+    offsets = calibration.level_offsets(calibration.nominal_weights())
+    assert calibration.code(8, 3000, 1, offsets) == calibration.CODE_MAX
+    assert calibration.code(-8, -3000, 1, offsets) == calibration.CODE_MIN
+    assert calibration.code(-8, 100, 0, offsets) != calibration.CODE_MIN

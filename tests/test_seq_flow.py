@@ -55,3 +55,24 @@ def test_antenna_count():
     assert seq_flow.antenna_count("[INFO ANT-0002] Found 3 net violations.\n") == 3
     with pytest.raises(seq_flow.FlowError):
         seq_flow.antenna_count("[INFO ANT-0001] Found 0 pin violations.\n")
+
+
+COUNTS = """violations max_slew 2
+violations max_capacitance 0
+violations max_fanout 5
+"""
+
+
+def test_electrical_count_adds_the_three_checks():
+    assert seq_flow.electrical_count(STA + COUNTS) == 7
+    assert seq_flow.electrical_count("violations max_fanout 1\nviolations max_slew 0\n"
+                                     "violations max_capacitance 3\n") == 4
+
+
+def test_electrical_count_missing_or_garbled_fails():
+    with pytest.raises(seq_flow.FlowError):
+        seq_flow.electrical_count("violations max_slew 2\nviolations max_fanout 5\n")
+    with pytest.raises(seq_flow.FlowError):
+        seq_flow.electrical_count(COUNTS.replace("0", "-1"))
+    with pytest.raises(seq_flow.FlowError):
+        seq_flow.electrical_count(COUNTS + COUNTS)

@@ -127,6 +127,13 @@ module seq_bench;
         add(-0.52);
         add(-0.535);
         add(-0.62);
+        add(0.52);
+        add(0.535);
+        add(0.62);
+
+        // the top end with the array offset: no code forced from the SAR comparator
+        add(0.47, -0.075);
+        add(0.55, 0.075);
 
         // residues of the 100 mV budget, the array offset by 75 mV
         for (int j = -6; j <= 6; j += 3) begin
@@ -246,9 +253,25 @@ module seq_bench;
                 fail($sformatf("array control in clock %0d", clock));
             if (len && (vset || frst))
                 fail($sformatf("loop comparator clocked in reset, clock %0d", clock));
+            // len is set on the falling edge inside clocks 16 to 126, so the loop
+            // comparator decides in p1 of clocks 17 to 127 (doc/sequencer.rst, frame table)
+            if (len != (clock >= 16 && clock <= 126))
+                fail($sformatf("len window in clock %0d", clock));
             if (!frst && (ones({8'h55, lvlp}) + ones({8'h55, lvln}) < 15
                           || ones({8'h55, lvlp}) + ones({8'h55, lvln}) > 17))
                 fail($sformatf("level common mode in clock %0d", clock));
+        end
+    end
+
+    // the output scaling works in clocks 0 to 8 and then rests, so that no adder
+    // switches with the signal while the modulator integrates: the digit is zero
+    // from clock 9 and the partial sum, cleared at its end, zero from clock 10
+    always @(posedge clk) begin
+        if (rst_n) begin
+            if (clock >= 9 && (dut.digit != 0 || dut.multiple != 0))
+                fail($sformatf("scaling adder fed in clock %0d", clock));
+            if (clock >= 10 && dut.partial != 0)
+                fail($sformatf("partial switched in clock %0d", clock));
         end
     end
 
@@ -273,7 +296,8 @@ module seq_bench;
         expected_k = unknown_at[index] != 0 ? unknown_k[index]
                      : clip((input_volts - offsets[index]) / STEP, -8, 8);
         residue = input_volts - expected_k * STEP;
-        expected_ovr = input_volts - offsets[index] > 8.5 * STEP
+        // over-range from the real residue at both ends, whatever the SAR's offset
+        expected_ovr = (expected_k == 8 && residue > STEP / 2.0)
                        || (expected_k == -8 && residue < -STEP / 2.0);
         expected_code = expected_ovr ? (input_volts > 0.0 ? 32767 : -32768)
                         : clip(input_volts / VREF * 65536.0, -32768, 32767);

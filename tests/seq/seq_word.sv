@@ -36,14 +36,15 @@ module seq_word;
         return (longint'(cascade) * GAIN - OFFSET + 2 ** (SHIFT - 1)) >>> SHIFT;
     endfunction
 
-    function automatic bit below(input int cascade, input int step);
-        return step == -8 && scaled(cascade) < -2048;
+    // over-range from the fine part at both ends
+    function automatic bit beyond(input int cascade, input int step);
+        return (step == 8 && scaled(cascade) > 2047) || (step == -8 && scaled(cascade) < -2048);
     endfunction
 
-    function automatic int expected(input int cascade, input int step, input bit over);
+    function automatic int expected(input int cascade, input int step);
         longint sum;
         sum = step * 4096 + scaled(cascade);
-        if (over || sum > 32767)
+        if (sum > 32767)
             return 32767;
         if (sum < -32768)
             return -32768;
@@ -63,46 +64,41 @@ module seq_word;
     logic        [6:0]  forced_count;
     logic signed [13:0] forced_fine;
     logic signed [4:0]  forced_k;
-    logic               forced_ovr;
 
     // the scaling runs in clocks 0 to 8 and the word is new in clock 9
-    task automatic check(input int cascade, input int step, input bit over);
+    task automatic check(input int cascade, input int step);
         int word;
         forced_fine = 14'(cascade);
         forced_k    = 5'(step);
-        forced_ovr  = over;
         for (int clock = 0; clock <= 8; clock++) begin
             forced_count = 7'(clock);
             #250 clk = 1'b1;
             #250 clk = 1'b0;
         end
-        word = expected(cascade, step, over);
+        word = expected(cascade, step);
         checks++;
         if (code != word || code13 != rounded(word) || fine != cascade || coarse != step
-            || ovr != (over || below(cascade, step)) || !valid) begin
+            || ovr != beyond(cascade, step) || !valid) begin
             failures++;
             if (failures <= 10)
-                $display("fail fine %0d k %0d ovr %0d: code %0d code13 %0d ovr %0d, expected %0d %0d %0d",
-                         cascade, step, over, code, code13, ovr, word, rounded(word),
-                         over || below(cascade, step));
+                $display("fail fine %0d k %0d: code %0d code13 %0d ovr %0d, expected %0d %0d %0d",
+                         cascade, step, code, code13, ovr, word, rounded(word),
+                         beyond(cascade, step));
         end
     endtask
 
-    // every 14-bit cascade sum with every k, and with over-range at k = 8
+    // every 14-bit cascade sum with every k
     initial begin
         #50 rst_n = 1'b0;
         #50 rst_n = 1'b1;
         force dut.count     = forced_count;
         force dut.second    = forced_fine;
         force dut.frame_k   = forced_k;
-        force dut.frame_ovr = forced_ovr;
         force dut.converted = 1'b1;
 
         for (int step = -8; step <= 8; step++)
             for (int cascade = -8192; cascade <= 8191; cascade++)
-                check(cascade, step, 1'b0);
-        for (int cascade = -8192; cascade <= 8191; cascade++)
-            check(cascade, 8, 1'b1);
+                check(cascade, step);
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
