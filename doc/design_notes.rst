@@ -881,6 +881,19 @@ run K's, and the run stays over run K's 266 min of CPU. No setting that keeps
 every code (see Solver and step control on the present netlists) saves more than
 the ramp's few percent.
 
+CI run R (the ``.ci/run`` of commit 5c3a29e, the sequencer repairs of the
+Design review's cases L8 to L11, under the same conditions) ended with SIGNOFF
+PASS on both configurations (the lock 2 of 2, 4 of 4 planted faults caught on
+rakezoom) and gave run I's codes, every frame on its first setting, and the
+new rows seq_electrical_slow and seq_electrical_fast at 0. It took 50.6 min
+(ci_wall_s 3036) and 358 min of CPU (ci_cpu_s 21469). cpu_s: convert 1620 to
+1642 s; convert_edge 1628 s (tt), 1675 s (ff_cold), 1265 s (ss_hot) and 1306 s
+(ss_cold); sar_ramp 233 to 302 s; model_snr 49 to 55 s; model_inl 52 to 59 s;
+model_trim 33 to 40 s; seq_flow 304 s. The frames and the ramp ran the same
+netlists, settings and codes as in run Q, so the machine itself ran about 1.2
+times slower than in run Q, and run R measures neither the 45 min nor the
+266 min of CPU aimed at.
+
 Model
 -----
 

@@ -59,8 +59,9 @@ typical and greatest value, and its plots.
 | model_agrees_dc | within +-3 LSB12 | -0.312 LSB12 at -387.1 mV; 0 and +0.188 at the other inputs | tt | model against schematic |
 | model_agrees_edge | within +-3 LSB12 | +0.188 LSB12 at tt and ff_cold; 0 at ss_hot and ss_cold | every corner | model against schematic |
 | seq_bench, seq_reset | 0 | 0 failures, 0 unknown outputs | Icarus | RTL |
-| seq_setup, seq_hold | at least 0 ns | setup 197.29 ns (slow), hold 0.177 ns (fast) | routed, 5% derate | layout |
+| seq_setup, seq_hold | at least 0 ns | setup 197.34 ns (slow), hold 0.177 ns (fast), CI run R | routed, 5% derate | layout |
 | seq_route | 0 | 0 violations | routed | layout |
+| seq_electrical_slow, seq_electrical_fast (own rows) | 0 | 0 max slew, capacitance and fanout violations at each Liberty corner, CI run R | routed | layout |
 | loop_gate (own row) | 0 | 0 errors | every corner | schematic |
 | convert_setting, convert_edge_setting (own rows) | 1 | 1 in every frame (run N) | the frames of codes_dc and codes_edge | schematic |
 | snr_stretch | at least 80 dB | 78.6 dB at ss_hot, missed; 80.25 dB at ss_cold | | model |
@@ -131,7 +132,11 @@ figures and codes and ended with SIGNOFF PASS on both configurations.
 Run N took 43.6 min of wall time (ci_wall_s 2617) and 277 min of CPU
 (ci_cpu_s 16630), with four scratch frames of ngspice beside it for its first
 half hour, so it measures neither the circuit nor the machine; its frames took
-1046 to 1333 s. Run Q, the `.ci/run` of commit feaca2d (the ramp on KLU) on
+1046 to 1333 s. Run R, the `.ci/run` of commit 5c3a29e (the sequencer repairs
+of doc/design_review.rst, L8 to L11), passed with run I's codes and the sequencer
+rows above in 50.6 min and 358 min of CPU (ci_cpu_s 21469), with every bench
+about 1.2 times its run-Q CPU, seq_flow 304 s among them, so the machine was
+slower still. Run Q, the `.ci/run` of commit feaca2d (the ramp on KLU) on
 a slower machine, took 42.4 min and 299 min of CPU (ci_cpu_s 17949), with
 frames of 1339 to 1428 s at tt and ff_cold and ramp runs of 207 to 251 s
 (doc/design_notes.rst, Converter). `.ci/run` took 37.5 min of wall time (ci_wall_s 2251) and 266 min of CPU
