@@ -23,7 +23,7 @@ COMMON_MODE = 0.5
 # that held under rshunt 1e12 and 1e13 ran through under 1e11, which leaks a
 # held vx by under 0.1 mV over a search. Every attempt solves with KLU, which
 # gave the same 32 codes as the Sparse solver in all 32 runs of the row and
-# about 0.93 of its CPU; the time-step control stays as it is, because a looser
+# about 0.95 of its CPU in all; the time-step control stays as it is, because a looser
 # one (xtrtol 2) flipped a decision that sits within a few mV of its threshold.
 ATTEMPTS = [("gear", 50.0, 1e-3, 1e12), ("trap", 50.0, 1e-3, 1e12), ("gear", 50.0, 1e-3, 1e11),
             ("trap", 50.0, 1e-3, 1e11), ("gear", 25.0, 1e-3, 1e12)]
