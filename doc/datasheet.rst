@@ -79,10 +79,14 @@ Calibration
 
 Each of the 16 coarse steps moves one half of a level capacitor, so the
 coarse transfer has one weight per step. The unit-weight calibration measures
-the fine code on either side of each coarse transition and replaces the
-nominal weight of 4096 LSB16 with the measured one in the decimation. The
-Model document gives the procedure. The INL and SNR rows below are after this
-calibration, and the uncalibrated figures are given beside them.
+the fine code on either side of each coarse transition; the Model document
+gives the procedure. The sequencer's ``code`` and ``code13`` use the nominal
+weight of 4096 LSB16 a step. The calibrated word is computed outside the IP
+from ``coarse`` and ``fine`` with the measured weights, by the formula of the
+Model document (Calibration), and the INL and SNR rows below are for that word.
+Without the calibration the INL fails the specification's 2 LSB13 limit, at up
+to 2.80 LSB13 (model_inl on the model at tt, eight mismatch samples, five of
+them beyond 2 LSB13; Model document, Results).
 
 Electrical characteristics
 --------------------------

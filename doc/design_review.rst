@@ -6,8 +6,8 @@ specification, the locked limits and the plan. They worked concrete cases
 through it and reported the faults below, each with its failing case. A second
 reading of the plan added case S1, and cases D1 to D7 were found in the
 built blocks and their testbenches. Cases L1 to L7 were found in the
-sequencer and its testbenches, and L8 to L11 in a review of the signed-off
-sequencer. Every fix is in the design, and no limit was
+sequencer and its testbenches, L8 to L11 in a review of the signed-off
+sequencer, and L12 in its documents. Every fix is in the design, and no limit was
 eased. The last column names the test or run that covers the case. A row that
 names a part not built yet is carried in ``signoff/pending``.
 
@@ -327,3 +327,9 @@ Findings
        ``ovr`` from the real residue.
      - seq_bench (0.47 V at -75 mV and 0.55 V at +75 mV of array offset,
        +0.52, +0.535 and +0.62 V); seq_word (every cascade sum at every k)
+   * - L12
+     - The documents said that the first frame after a reset gives no result,
+       and that ``code`` carries the calibrated weights.
+     - serious
+     - Both passages say what the RTL does.
+     - doc/sequencer.rst (Frame timing); doc/datasheet.rst (Calibration)

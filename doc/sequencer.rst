@@ -65,8 +65,10 @@ clocks                outputs
 The first bit of a frame is read in clock 16 while ``v`` still holds the level
 set by ``vset``, so it is always +1 and is counted like the others. The levels
 are loaded one clock after k is final so that they come from a register, and
-the modulator leaves reset four clocks later. A reset drops every result whose
-``valid`` has not come yet, and the first frame after it gives none.
+the modulator leaves reset four clocks later. A reset drops the result of the
+frame that it cuts, so no ``valid`` comes in the first frame after the release.
+That frame's own result comes with ``valid`` in clock 9 of the next frame, as
+for any frame.
 
 Coarse search
 -------------
