@@ -85,8 +85,9 @@ weight of 4096 LSB16 a step. The calibrated word is computed outside the IP
 from ``coarse`` and ``fine`` with the measured weights, by the formula of the
 Model document (Calibration), and the INL and SNR rows below are for that word.
 Without the calibration the INL fails the specification's 2 LSB13 limit, at up
-to 2.80 LSB13 (model_inl on the model at tt, eight mismatch samples, five of
-them beyond 2 LSB13; Model document, Results).
+to 2.80 LSB13 (model, CI run T, the ``.ci/run`` of commit 8148d49: model_inl at
+tt, eight mismatch samples, five of them beyond 2 LSB13, as in the Model
+document, Results).
 
 Electrical characteristics
 --------------------------
